@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# rowcell.tcl    Magic procedures for SG13G2 row cells
+# ----------------------------------------------------------------------------
+
+namespace eval rowcell {
+    variable row
+    variable cell
+    variable width
+
+    # ------------------------------------------------------------------------
+    # Kit layout rules used by the generators (SG13G2 Layout Rules, 5.5 to 5.16)
+    # ------------------------------------------------------------------------
+
+    variable rule
+    array set rule {
+        gate_length     0.13
+        gate_endcap     0.18
+        poly_to_active  0.07
+        active_space    0.21
+        cont            0.16
+        cont_space      0.18
+        cont_to_gate    0.11
+        active_on_cont  0.07
+        poly_on_cont    0.07
+        pcont_to_active 0.14
+        m1_width        0.16
+        m1_space        0.18
+        m1_endcap       0.05
+        via1            0.19
+        grid            0.005
+    }
+
+    # contacted gate pitch: gate, two contact clearances and one contact
+    proc pitch {} {
+        variable rule
+        return [expr {$rule(gate_length) + 2 * $rule(cont_to_gate) + $rule(cont)}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Template and cell set-up
+# ----------------------------------------------------------------------------
+
+proc rowcell::load_template {path} {
+    variable row
+    if {![file readable $path]} {
+        error "rowcell: template $path not readable"
+    }
+    namespace eval ::rowcell [list source $path]
+    foreach key {site_name site_width site_height rail_width vss_rail_y vdd_rail_y
+                 m1_pitch m1_offset m2_pitch m2_offset nwell_bottom nwell_top
+                 nwell_overhang psd_pmos_bottom psd_pmos_top psd_tap_bottom
+                 psd_tap_top psd_overhang ptap_bottom ptap_top ntap_bottom ntap_top
+                 tap_cont_size tap_cont_pitch tap_cont_first pin_edge_margin} {
+        if {![info exists row($key)]} {
+            error "rowcell: template $path has no row($key)"
+        }
+    }
+}
+
+proc rowcell::on_grid {value} {
+    variable rule
+    set steps [expr {round($value / $rule(grid))}]
+    return [format %.3f [expr {$steps * $rule(grid)}]]
+}
+
+proc rowcell::begin {name sites} {
+    variable row
+    variable cell
+    variable width
+    set cell $name
+    set width [on_grid [expr {$sites * $row(site_width)}]]
+    drc off
+    snap internal
+    units microns
+    cellname rename (UNNAMED) $name
+    return $width
+}
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+
+proc rowcell::rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+# one contact cut of the given Magic contact type, lower left corner at x y
+proc rowcell::cut {type x y} {
+    variable rule
+    rect $type $x $y [expr {$x + $rule(cont)}] [expr {$y + $rule(cont)}]
+}
+
+# vertical gate line of the given length
+proc rowcell::gate {x y1 y2} {
+    variable rule
+    rect poly $x $y1 [expr {$x + $rule(gate_length)}] $y2
+}
+
+# poly pad with one contact; the pad reaches from padx1 to padx2 and the cut sits at cutx
+proc rowcell::polycut {cutx y padx1 padx2} {
+    variable rule
+    set cx2 [expr {$cutx + $rule(cont)}]
+    set y2 [expr {$y + $rule(cont)}]
+    set px1 [expr {min($padx1, $cutx - $rule(poly_on_cont))}]
+    set px2 [expr {max($padx2, $cx2 + $rule(poly_on_cont))}]
+    rect poly $px1 [expr {$y - $rule(poly_on_cont)}] $px2 [expr {$y2 + $rule(poly_on_cont)}]
+    rect pc $cutx $y $cx2 $y2
+}
+
+proc rowcell::wire {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Row furniture: rails, taps, wells and implant bands
+# ----------------------------------------------------------------------------
+
+proc rowcell::rails {} {
+    variable row
+    variable width
+    set half [expr {$row(rail_width) / 2.0}]
+    wire 0 [expr {$row(vss_rail_y) - $half}] $width [expr {$row(vss_rail_y) + $half}]
+    wire 0 [expr {$row(vdd_rail_y) - $half}] $width [expr {$row(vdd_rail_y) + $half}]
+}
+
+proc rowcell::taps {} {
+    variable row
+    variable width
+    rect psd 0 $row(ptap_bottom) $width $row(ptap_top)
+    rect nsd 0 $row(ntap_bottom) $width $row(ntap_top)
+
+    set size $row(tap_cont_size)
+    set half [expr {$size / 2.0}]
+    set x $row(tap_cont_first)
+    while {$x + $size <= $width + 1e-6} {
+        rect psc $x [expr {$row(vss_rail_y) - $half}] [expr {$x + $size}] [expr {$row(vss_rail_y) + $half}]
+        rect nsc $x [expr {$row(vdd_rail_y) - $half}] [expr {$x + $size}] [expr {$row(vdd_rail_y) + $half}]
+        set x [expr {$x + $row(tap_cont_pitch)}]
+    }
+}
+
+# The pSD bands are given as mask hints, so that they reach past the cell
+# sides exactly as in the kit cells and abut without a gap.
+proc rowcell::wells {} {
+    variable row
+    variable width
+    set over $row(nwell_overhang)
+    rect nwell -$over $row(nwell_bottom) [expr {$width + $over}] $row(nwell_top)
+
+    set left  [expr {-$row(psd_overhang)}]
+    set right [expr {$width + $row(psd_overhang)}]
+    set hints {}
+    foreach {bottom top} [list $row(psd_tap_bottom) $row(psd_tap_top) \
+                              $row(psd_pmos_bottom) $row(psd_pmos_top)] {
+        foreach value [list $left $bottom $right $top] {
+            lappend hints [internal $value]
+        }
+    }
+    property MASKHINTS_PSD $hints
+}
+
+# microns to Magic internal units
+proc rowcell::internal {value} {
+    variable rule
+    return [expr {round([on_grid $value] / $rule(grid))}]
+}
+
+# ----------------------------------------------------------------------------
+# Labels, ports and views
+# ----------------------------------------------------------------------------
+
+proc rowcell::netlabel {name x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name c m1
+}
+
+# port on the Metal1 rectangle x1 y1 x2 y2, which must already be drawn
+proc rowcell::pin {name index class use x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c m1
+    port make $index
+    port class $class
+    port use $use
+    if {$use in {power ground}} {
+        port shape abutment
+    }
+}
+
+proc rowcell::supply_ports {first} {
+    variable row
+    variable width
+    set half [expr {$row(rail_width) / 2.0}]
+    pin VDD $first inout power 0 [expr {$row(vdd_rail_y) - $half}] $width [expr {$row(vdd_rail_y) + $half}]
+    pin VSS [expr {$first + 1}] inout ground 0 [expr {$row(vss_rail_y) - $half}] $width [expr {$row(vss_rail_y) + $half}]
+}
+
+proc rowcell::finish {build} {
+    variable row
+    variable cell
+    variable width
+    select top cell
+    box 0 0 ${width}um $row(site_height)um
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    property LEFclass CORE
+    property LEFsite $row(site_name)
+    property LEFsymmetry "X Y"
+
+    # Magic names the cell after the path it is saved to, so each view is
+    # written from inside its own folder.
+    set here [pwd]
+    foreach {stage command} {mag {save $cell} gds {gds write $cell} lef {lef write $cell -nomaster}} {
+        set folder [file join $build $stage]
+        file mkdir $folder
+        cd $folder
+        eval $command
+        cd $here
+    }
+}
