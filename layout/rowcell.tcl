@@ -155,16 +155,11 @@ proc rowcell::wells {} {
     foreach {bottom top} [list $row(psd_tap_bottom) $row(psd_tap_top) \
                               $row(psd_pmos_bottom) $row(psd_pmos_top)] {
         foreach value [list $left $bottom $right $top] {
-            lappend hints [internal $value]
+            lappend hints [on_grid $value]
         }
     }
-    property MASKHINTS_PSD $hints
-}
-
-# microns to Magic internal units
-proc rowcell::internal {value} {
-    variable rule
-    return [expr {round([on_grid $value] / $rule(grid))}]
+    # Magic reads mask hint coordinates in microns
+    property MASKHINTS_PSD [join $hints " "]
 }
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
 * tspcdff_1.sch    conventional TSPC D flip-flop, rising edge
+* MN2 and MN3 (1.68 um each) are drawn as two series stacks of 0.84 um in
+* parallel, MN2A with MN3A and MN2B with MN3B, because the two fingers of
+* each stack share no middle node in the layout.
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -69,6 +72,14 @@ N 620 0 650 0 {}
 N 620 -170 620 -100 {}
 N 620 -100 620 -30 {}
 N 620 -100 700 -100 {}
+N 140 200 180 200 {}
+N 220 200 250 200 {}
+N 220 150 220 170 {}
+N 220 230 220 270 {}
+N 220 250 260 250 {}
+N 140 300 180 300 {}
+N 220 300 250 300 {}
+N 220 330 220 350 {}
 C {iopin.sym} -200 -280 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -200 80 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} -200 -360 0 0 {name=p_clk lab=CLK}
@@ -115,18 +126,18 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2A
 l=0.13u
-w=1.68u
-ng=2
+w=0.84u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN3A
 l=0.13u
-w=1.68u
-ng=2
+w=0.84u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -138,7 +149,7 @@ C {lab_pin.sym} 250 -200 0 1 {name=p14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 -100 0 1 {name=p15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 250 0 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -150 0 1 {name=p17 sig_type=std_logic lab=B}
-C {lab_pin.sym} 260 -50 0 1 {name=p18 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 260 -50 0 1 {name=p18 sig_type=std_logic lab=n2a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MP4
 l=0.13u
 w=0.84u
@@ -192,3 +203,26 @@ C {lab_pin.sym} 540 0 0 0 {name=p28 sig_type=std_logic lab=C}
 C {lab_pin.sym} 650 -200 0 1 {name=p29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 0 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {opin.sym} 700 -100 0 0 {name=p_q lab=Q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2B
+l=0.13u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN3B
+l=0.13u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 150 0 1 {name=p31 sig_type=std_logic lab=B}
+C {lab_pin.sym} 140 200 0 0 {name=p32 sig_type=std_logic lab=A}
+C {lab_pin.sym} 250 200 0 1 {name=p33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 250 0 1 {name=p34 sig_type=std_logic lab=n2b}
+C {lab_pin.sym} 140 300 0 0 {name=p35 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 250 300 0 1 {name=p36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 350 0 1 {name=p37 sig_type=std_logic lab=VSS}

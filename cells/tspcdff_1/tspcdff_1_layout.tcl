@@ -40,9 +40,10 @@ set left_cont [expr {[gx 0] - $rule(cont_to_gate) - $rule(cont)}]
 # Rows
 # ----------------------------------------------------------------------------
 
-# NMOS bottom: the gate end cap must clear the VSS tap by Gat.d.
+# NMOS bottom: the NMOS gates keep 0.30 um from the tap's pSD band (pSD.j);
+# the gate end cap then clears the VSS tap with room to spare (Gat.d).
 # PMOS top: pSD must enclose the PMOS gates by 0.30 um (pSD.i).
-set n_bottom [expr {$row(ptap_top) + $rule(poly_to_active) + $rule(gate_endcap)}]
+set n_bottom [expr {$row(psd_tap_top) + 0.30}]
 set p_top    [expr {$row(psd_pmos_top) - 0.30}]
 set n_top    [expr {$n_bottom + 0.84}]
 set p_bottom [expr {$p_top - 0.84}]
@@ -84,7 +85,8 @@ set overhang [expr {$rule(active_on_cont) + $rule(cont)}]
 # MN1 (0.42 um), then MN3, MN2, MN2, MN3, MN5, MN4 (0.84 um)
 rowcell::rect ndiff [expr {[cx 0] - $rule(active_on_cont)}] $n_bottom \
     [expr {[cx 1] + $rule(cont)}] [expr {$n_bottom + 0.42}]
-rowcell::rect ndiff [expr {[cx 1] - $rule(active_on_cont)}] $n_bottom \
+# the wide part starts Gat.d clear of the MN1 gate
+rowcell::rect ndiff [expr {[gx 1] + $rule(gate_length) + $rule(poly_to_active)}] $n_bottom \
     [expr {[cx 7] + $overhang}] $n_top
 # MN6 (0.74 um)
 rowcell::rect ndiff [expr {[cx 8] - $rule(active_on_cont)}] $n_bottom \
