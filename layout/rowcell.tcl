@@ -141,25 +141,22 @@ proc rowcell::taps {} {
     }
 }
 
-# The pSD bands are given as mask hints, so that they reach past the cell
-# sides exactly as in the kit cells and abut without a gap.
+# The PMOS pSD band is given as a mask hint, so that it reaches past the cell
+# sides as in the kit cells and abuts without a gap. Magic 8.3 keeps only the
+# first rectangle of a hint, so the tap's pSD is left to Magic's own bloat of
+# the tap diffusion, which ends at the tap band of the template.
 proc rowcell::wells {} {
     variable row
     variable width
     set over $row(nwell_overhang)
     rect nwell -$over $row(nwell_bottom) [expr {$width + $over}] $row(nwell_top)
 
-    set left  [expr {-$row(psd_overhang)}]
-    set right [expr {$width + $row(psd_overhang)}]
-    set hints {}
-    foreach {bottom top} [list $row(psd_tap_bottom) $row(psd_tap_top) \
-                              $row(psd_pmos_bottom) $row(psd_pmos_top)] {
-        foreach value [list $left $bottom $right $top] {
-            lappend hints [on_grid $value]
-        }
+    set hint {}
+    foreach value [list [expr {-$row(psd_overhang)}] $row(psd_pmos_bottom) \
+                       [expr {$width + $row(psd_overhang)}] $row(psd_pmos_top)] {
+        lappend hint [on_grid $value]um
     }
-    # Magic reads mask hint coordinates in microns
-    property MASKHINTS_PSD [join $hints " "]
+    property MASKHINTS_PSD [join $hint " "]
 }
 
 # ----------------------------------------------------------------------------
