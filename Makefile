@@ -12,7 +12,8 @@ CDL     := $(CELLS:%=build/cdl/%.cdl)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all template cdl layout cells signoff klvs unit pending test clean
+.PHONY: all template cdl layout views cells signoff klvs unit pending test clean
+STAGE   := scripts/stage
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -23,7 +24,10 @@ all: cells signoff
 
 test: all klvs unit pending
 
-cells: template cdl layout
+cells:
+	@$(STAGE) cells $(MAKE) --no-print-directory views
+
+views: template cdl layout
 
 # ============================================================================
 # Row template
@@ -67,13 +71,14 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*_layout.tcl layout/rowcell.tcl tem
 # ============================================================================
 
 signoff: cells
-	signoff run $(CONFIG)
+	@$(STAGE) signoff signoff run $(CONFIG)
 
-klvs: $(GDS) $(CDL)
-	tclsh lvs/klvs.tcl -gds 'build/gds/{cell}.gds' -cdl 'cdl/{cell}.cdl' -out build/klvs $(CELLS)
+klvs: cells
+	@$(STAGE) klvs tclsh lvs/klvs.tcl -gds 'build/gds/{cell}.gds' -cdl 'cdl/{cell}.cdl' \
+	    -out build/klvs $(CELLS)
 
 unit:
-	tclsh tests/run.tcl
+	@$(STAGE) tests tclsh tests/run.tcl
 
 pending:
 	@echo "signoff/pending:"
