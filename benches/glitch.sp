@@ -10,8 +10,8 @@ glitch of tspcdff_1 while a 0 is captured after a 0
 vsupply  vdd  0  {vdd}
 
 * Rising edges start at 0.5 ns and every 1 ns after it, 20 ps from 0 to 100%.
-* The glitch grows with the time CLK is low, because n2 charges further
-* through MN2, so the period is twice that of the 2 GHz block clock.
+* The glitch grows with the time CLK is low, because n2a and n2b charge further
+* through MN2A and MN2B, so the period is twice that of the 2 GHz block clock.
 vclk     clk  0  pulse(0 {vdd} 0.5n 20p 20p 480p 1n)
 
 * A 1 is captured at the first edge and a 0 at every later one.

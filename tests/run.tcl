@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run.tcl    runs every test file and totals the results
 # ----------------------------------------------------------------------------
-# usage: tclsh tests/run.tcl ?FILE.test ...?    (from the project's root)
+# usage: tclsh tests/run.tcl ?-misses FILE? ?FILE.test ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -52,9 +52,21 @@ proc run_file {path} {
     return [list $total $failed $output]
 }
 
+set misses_file tests/misses
 set files $argv
+set every_file 0
+if {[lindex $files 0] eq "-misses"} {
+    if {[llength $files] < 2} {
+        puts "-misses needs a file"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    set misses_file [lindex $files 1]
+    set files [lrange $files 2 end]
+}
 if {[llength $files] == 0} {
     set files [lsort [glob -nocomplain tests/*.test]]
+    set every_file 1
 }
 if {[llength $files] == 0} {
     puts "no test files found"
@@ -62,7 +74,7 @@ if {[llength $files] == 0} {
     exit 1
 }
 
-if {[catch {read_misses tests/misses} misses]} {
+if {[catch {read_misses $misses_file} misses]} {
     puts $misses
     puts "0 passed, 1 failed"
     exit 1
@@ -72,8 +84,17 @@ set passed 0
 set failed 0
 set missed {}
 set seen {}
+set defined {}
 set broken 0
 foreach path $files {
+    if {![catch {open $path} channel]} {
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\s*test\s+(\S+)} $line -> name]} {
+                lappend defined $name
+            }
+        }
+        close $channel
+    }
     set start [clock milliseconds]
     lassign [run_file $path] total names output
     set seconds [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]
@@ -114,10 +135,13 @@ foreach path $files {
 foreach name $missed {
     puts "miss: $name  [dict get $misses $name]"
 }
-if {!$broken && [llength $argv] == 0} {
+if {!$broken} {
     foreach name [dict keys $misses] {
-        if {$name ni $seen} {
-            puts "listed miss $name did not fail; remove its row from tests/misses"
+        if {$name in $defined && $name ni $seen} {
+            puts "listed miss $name did not fail; remove its row from $misses_file"
+            incr failed
+        } elseif {$every_file && $name ni $defined} {
+            puts "listed miss $name names no test; remove its row from $misses_file"
             incr failed
         }
     }

@@ -1,0 +1,128 @@
+=============
+Design review
+=============
+
+1 First review of the architecture
+==================================
+
+The architecture was reviewed before any design work, on schematic-level cases worked with the kit's models. Each finding is given below with its failing case, its severity, the fix and the test or run that covers it. "Pending" names the step of the order of work that adds a test not yet written, and the matching row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - cml2cmos_2 as first planned (NMOS pair, PMOS mirror, fixed inverter) at ss, 1.08 V, 125 C with the input common mode at VDD - 0.2 V. The tail runs in triode, duty is 42 to 44% at 2 GHz, rise and fall delays differ by 29 to 39 ps and a 0.15 V input never toggles Y.
+     - high
+     - Topology left open and chosen by a schematic study at all three corners with the VBN reference, with its own review before layout. Row rx_headroom added.
+     - Pending (steps 4 and 5): spec rows rx_headroom, rx_duty, rx_edge_mismatch, rx_min_swing and rx_ripple on bench cml_rx and cml_ripple.
+   * - 2
+     - MN2 to MN5 all 0.84 um, D held low, 20 ps clock edges, 1 fF on Q. C falls before B discharges and Q glitches by 0.22 V at tt (tspcdff_1) and 0.37 V (tspckdff_1).
+     - high
+     - MN2 and MN3 at 1.68 um, twice stage 3. They are drawn as two stacks of 0.84 um in parallel (MN2A with MN3A, MN2B with MN3B), as the schematic shows.
+     - Spec row glitch_conventional (bench glitch) on the extracted tspcdff_1 at every corner, passed in step 1. glitch_keeper is pending (step 3).
+   * - 3
+     - Capture of 0 after 1 in tspckdff_1 at ff. GI1 pulls A down with an on-current only 3.6 to 3.8 times below the main path, so a divide-by-2 sticks with Q high at ff, 1.2 V and 1.32 V.
+     - high
+     - Contention rule stated in on-current (six times at every corner), MN2 and MN3 at 1.68 um, and the fast corner fast_1p32V_m40C added to the library.
+     - Pending (step 3): spec rows capture and capture_mismatch.
+   * - 4
+     - Characterisation with 14 bisection steps and full tables takes about 640 transients per flip-flop and corner, which puts CI at 64 to 78 minutes against 60.
+     - high
+     - 10 bisection steps, each later point searching 100 ps around its neighbour, time steps bounded only near measured edges, the block built beside characterisation, and the minutes of every stage printed by ``.ci/run``.
+     - Stage minutes printed by ``.ci/run`` from step 1. Characterisation timing on two cores is pending (step 2).
+   * - 5
+     - The 10 nA hold sink is 0.83 times the real worst off-state current onto A and C (MP2 and MP4 at 0.84 um conduct 12 nA at ff, 125 C).
+     - medium
+     - Each sink is 60 nA, and the hold bench runs at -40 C and 125 C at every corner.
+     - Pending (step 3): spec rows keeper_hold_high and keeper_hold_low, faults gi1_open, gi2_open and gi3_open.
+   * - 6
+     - cmos2cml_1 with a fixed tail current swings from 0.36 V at tt to 0.76 V at ss, 125 C, because its swing tracks only with a PMOS-referenced bias.
+     - medium
+     - The same reference circuit stands in a bench fixture wherever VBN is needed. Swing window 0.20 V to 0.55 V at every corner.
+     - Pending (steps 4 and 5): spec rows tx_swing_min and tx_swing_max on bench cml_tx.
+   * - 7
+     - cmlbias_1 in 2.88 um holds about 5 fF of gate capacitance at VBN, where 20 fF was planned.
+     - medium
+     - Capacitance sized from the tail gates' coupling for at most 5 mV peak to peak at 2 GHz. Cell estimated at 7.68 um.
+     - Pending (release 2): VBN ripple bench on the extracted cmlbias_1 with one receiver and one transmitter.
+   * - 8
+     - Verilog and the d_clk_swap fault planned before any Liberty exists, so the logic check cannot pass on a clean copy.
+     - medium
+     - Verilog and the function check come with each cell's Liberty. Until then the logic, liberty and arcs items of tspcdff_1 stand in the pending list. d_clk_swap and rx_inputs_swap come with their cell's Liberty.
+     - ``signoff run`` in CI at step 1, which ends SIGNOFF OPEN with exactly these items pending.
+   * - 9
+     - cml2cmosd_2 with two inverter paths of equal depth from one node gives Y and Y_N the same polarity, and the cross-coupled pair fights both drivers.
+     - medium
+     - Outputs taken from the two complementary sides of a differential stage, with a cross-coupled pair that agrees with both drivers.
+     - Pending (release 2): logic check, DC operating point and skew bench of cml2cmosd_2.
+
+2 Second review of the architecture
+===================================
+
+A second reading of the architecture and specification gave the cases below. No simulation was run for them, because each concerns a cell or bench that is not built yet. The rule that each case sets is carried in the matching row of ``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - tspckdff_1 holds Q = 1 with 100 fF on Q at 2 GHz and captures 0. GI3 reads the slow pin Q, so after CLK falls it pulls the floating node C low again and the captured 0 is lost.
+     - high
+     - GI3 is to be driven from a small inverter on C, not from pin Q.
+     - Pending (step 3): capture bench also at 2 GHz with the largest Liberty load on Q at every corner.
+   * - 11
+     - The GI2 race on node B has a current ratio near 3.7, because MN4 and MN5 stayed at 0.84 um, and near 2.5 in tspckdffr_1. Mismatch is sampled at tt only, while ff is the worst corner.
+     - high
+     - The six-times rule is to be applied to MN4 and MN5 and to the reset device, with MN2 and MN3 then at twice stage 3.
+     - Pending (step 3): capture_mismatch also at the fast corner.
+   * - 12
+     - The hold bench never stops the clock high with a 0 stored. A GI2 with a weak or miswired NMOS pair lets B rise by leakage within about 0.1 us at ff, 125 C, and every row still passes.
+     - high
+     - Two clock-high stops after a captured 0 are to be added, one with D low and one with D raised, with opposing sinks.
+     - Pending (step 3): keeper_hold with q_kept_high = 1 required in every run.
+   * - 13
+     - cmos2cml_1 has no row for rise/fall delay mismatch or for delay shift under supply ripple, so a transmitter that moves by 40 ps under 25 mV ripple meets every row.
+     - medium
+     - Rows for rise/fall delay mismatch and for peak-to-peak delay shift under 25 mV, 10 MHz ripple are to be added, with the bias fixture on the rippled supply.
+     - Pending (steps 4 and 5): project rows tx_edge_mismatch and tx_ripple.
+
+3 Findings of step 1
+====================
+
+The cases below were found while building the row template and tspcdff_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - At ff the glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. On the schematic it was 8.4% of VDD with the bench's 1 ns clock period, 10.7% at 20 ns and 12.5% at 100 ns, over the 10% limit.
+     - medium
+     - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. The datasheet must state the longest clock-low interval, and tspcdff_1 is to be marked dont_use in Liberty.
+     - Spec row glitch_conventional at the bench's 1 ns period. The datasheet limit is pending (step 7).
+   * - 15
+     - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
+     - low
+     - The template carries the measured 0.255 um, and the pins of tspcdff_1 keep it.
+     - ``tests/template.test`` and signoff's lef check.
+   * - 16
+     - The architecture gives the NWell bottom as 1.74 um, which is the bounding box of sg13g2_dfrbp_1. At the cell sides every measured cell has 1.75 um.
+     - low
+     - The template carries 1.75 um, measured at the sides, so abutted wells meet.
+     - ``tests/template.test`` and signoff's abutment check.

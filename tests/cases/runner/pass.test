@@ -1,0 +1,5 @@
+package require tcltest
+namespace import ::tcltest::*
+test pass-1 {one} -body { expr {1 + 1} } -result 2
+test pass-2 {two} -body { expr {2 + 2} } -result 4
+cleanupTests
