@@ -9,13 +9,23 @@ glitch of tspcdff_1 while a 0 is captured after a 0
 
 vsupply  vdd  0  {vdd}
 
-* Rising edges start at 0.5 ns and every 1 ns after it, 20 ps from 0 to 100%.
 * The glitch grows with the time CLK is low, because n2a and n2b charge further
-* through MN2A and MN2B, so the period is twice that of the 2 GHz block clock.
-vclk     clk  0  pulse(0 {vdd} 0.5n 20p 20p 480p 1n)
+* through MN2A and MN2B. The default period is twice that of the 2 GHz block
+* clock, and a row may set a longer one with fewer captures.
+.param period       = 1n
+.param captures     = 8
+
+* signoff finds a row's parameter only where the deck writes it alone in
+* braces, so captures is copied once before it is used in an expression.
+.param edges        = {captures}
+.param window_from  = {0.5n + 2*period - 0.25n}
+.param window_to    = {0.5n + (edges + 1)*period + 0.75n}
+
+* Rising edges start at 0.5 ns and every period after it, 20 ps from 0 to 100%.
+vclk     clk  0  pulse(0 {vdd} 0.5n 20p 20p 480p {period})
 
 * A 1 is captured at the first edge and a 0 at every later one.
-vd       d    0  pwl(0 {vdd} 1.24n {vdd} 1.26n 0)
+vd       d    0  pwl(0 {vdd} {0.5n + period - 0.26n} {vdd} {0.5n + period - 0.24n} 0)
 
 * ----------------------------------------------------------------------------
 * Flip-flops and loads
@@ -32,20 +42,21 @@ xload     y_load q_inv vdd 0  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 
 * The step is held to 1 ps because the glitch is only tens of ps wide.
-.tran 1p 10.5n 0 1p
+.tran 1p {window_to + 0.25n} 0 1p
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 
-* The window holds the eight captures of 0 after 0 (edges at 2.5 ns to 9.5 ns).
+* The window holds the captures of 0 after 0, from the third edge on (edges at
+* 2.5 ns to 9.5 ns by default).
 * ngspice measures a window that lies past the end of the run without error,
 * so window_end fails a short run and every figure uses it.
-.meas tran window_end        find v(clk) at=10.25n
-.meas tran q_max_cap_v       max  v(q_cap)         from=2.25n to=10.25n
-.meas tran q_max_inv_v       max  v(q_inv)         from=2.25n to=10.25n
-.meas tran c_min_cap_v       min  v(xdut_cap.c)    from=2.25n to=10.25n
-.meas tran c_min_inv_v       min  v(xdut_inv.c)    from=2.25n to=10.25n
+.meas tran window_end        find v(clk) at={window_to}
+.meas tran q_max_cap_v       max  v(q_cap)         from={window_from} to={window_to}
+.meas tran q_max_inv_v       max  v(q_inv)         from={window_from} to={window_to}
+.meas tran c_min_cap_v       min  v(xdut_cap.c)    from={window_from} to={window_to}
+.meas tran c_min_inv_v       min  v(xdut_inv.c)    from={window_from} to={window_to}
 
 * A failed measure inside max() or min() is silently dropped, so each one is
 * also added once as 0*NAME, which does fail the figure.

@@ -112,10 +112,10 @@ The cases below were found while building the row template and tspcdff_1.
      - Fix or reason for none
      - Covered by
    * - 14
-     - At ff the glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. On the schematic it was 8.4% of VDD with the bench's 1 ns clock period, 10.7% at 20 ns and 12.5% at 100 ns, over the 10% limit.
+     - The glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. In the step 1 signoff run at ff it was 6.3% of VDD with the bench's 1 ns clock period and 8.6% with a 100 ns period, against the 10% limit. The glitch keeps growing with longer clock-low times.
      - medium
-     - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. The datasheet must state the longest clock-low interval, and tspcdff_1 is to be marked dont_use in Liberty.
-     - Spec row glitch_conventional at the bench's 1 ns period. The datasheet limit is pending (step 7).
+     - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. A project row holds the glitch at a 100 ns period, the datasheet must state the longest clock-low interval, and tspcdff_1 is to be marked dont_use in Liberty.
+     - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, period 100 ns and two captures). The datasheet limit is pending (step 7).
    * - 15
      - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
      - low

@@ -75,7 +75,8 @@ set instance_rules {
 # Run and read figures
 # ============================================================================
 
-proc run_case {name cap_q cap_c inv_q inv_c {edit {}}} {
+# Parameters are added at the end of the deck, where signoff places a row's.
+proc run_case {name cap_q cap_c inv_q inv_c {edit {}} {params {}}} {
     global bench rundir ideal_load instance_rules
     set handle [open $bench]
     set text [read $handle]
@@ -87,6 +88,12 @@ proc run_case {name cap_q cap_c inv_q inv_c {edit {}}} {
     }
 
     set lines  [split $text \n]
+    if {[llength $params] > 0} {
+        set end [lsearch -regexp $lines {^\.end\s*$}]
+        foreach {key value} $params {
+            set lines [linsert $lines $end ".param $key = $value"]
+        }
+    }
     set header ".param vdd = 1.2\n"
     append header [ideal_flop ideal_cap $cap_q $cap_c]
     append header [ideal_flop ideal_inv $inv_q $inv_c]
@@ -226,6 +233,23 @@ test glitch-c-3 {dips of C outside the window are not counted} -body {
     set figures [run_case c_outside $flat_q $outside_c $flat_q [triangle 1.2 0.60]]
     near $figures c_min_v 0.60 0.01
 } -result ok
+
+# ============================================================================
+# Slow clock
+# ============================================================================
+
+# With a 100 ns period and two captures the window runs from 200.25 ns to
+# 301.25 ns. Pulses of 0.50 V at 150 ns and at 301.4 ns fall outside it.
+set slow_params {period 100n captures 2}
+set slow_flat_q "0 0 301.5n 0"
+set slow_flat_c "0 1.2 301.5n 1.2"
+set slow_q "0 0 150n 0 150.02n 0.5 150.1n 0.5 150.12n 0 250n 0 250.02n 0.12 250.04n 0 301.38n 0 301.4n 0.5 301.5n 0.5"
+set slow_c "0 1.2 150n 1.2 150.02n 0 150.1n 0 150.12n 1.2 250n 1.2 250.02n 0.7 250.04n 1.2 301.5n 1.2"
+
+test glitch-slow-1 {a longer period moves the window: only the glitch inside it counts} -body {
+    set figures [run_case slow $slow_q $slow_c $slow_flat_q $slow_flat_c {} $slow_params]
+    list [near $figures q_glitch_pct 10.0 0.1] [near $figures c_min_v 0.70 0.01]
+} -result {ok ok}
 
 # ============================================================================
 # Failures
