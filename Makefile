@@ -2,7 +2,12 @@
 # Makefile    build, sign off and test the clock cells
 # ----------------------------------------------------------------------------
 
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold ihp-sg13g2)
+endif
+
 SHELL   := /bin/bash
+STAGE   := scripts/stage
 CELLS   := tspcdff_1
 CONFIG  := signoff/clockcells.toml
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -12,8 +17,7 @@ CDL     := $(CELLS:%=build/cdl/%.cdl)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all template cdl layout views cells signoff klvs unit pending test clean
-STAGE   := scripts/stage
+.PHONY: all template cdl layout views cells lib block study signoff klvs unit pending test clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -83,6 +87,14 @@ unit:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ============================================================================
+# Stages not built yet
+# ============================================================================
+
+# These stages stop with an error until they exist, and stand in signoff/pending.
+lib block study:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
 	rm -rf build
