@@ -5,7 +5,7 @@ Design review
 1 First review of the architecture
 ==================================
 
-The architecture was reviewed before any design work, on schematic-level cases worked with the kit's models. Each finding is given below with its failing case, its severity, the fix and the test or run that covers it. "Pending" names the step of the order of work that adds a test not yet written, and the matching row stands in ``signoff/pending``.
+The first review of the architecture reported the findings below, each as a schematic-level case worked with the kit's models. Each is given with its failing case, its severity, the fix and the test or run that checks it. "Pending" names the step of the order of work that adds a test not yet written, and the matching row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -23,6 +23,7 @@ namespace eval rowcell {
         active_on_cont  0.07
         poly_on_cont    0.07
         pcont_to_active 0.14
+        psd_to_gate     0.30
         m1_width        0.16
         m1_space        0.18
         m1_endcap       0.05
@@ -56,6 +57,13 @@ proc rowcell::load_template {path} {
             error "rowcell: template $path has no row($key)"
         }
     }
+}
+
+# centre of the crossing of Metal2 track column and Metal1 track row
+proc rowcell::crossing {column track} {
+    variable row
+    return [list [expr {$row(m2_offset) + $column * $row(m2_pitch)}] \
+                 [expr {$row(m1_offset) + $track * $row(m1_pitch)}]]
 }
 
 proc rowcell::on_grid {value} {

@@ -90,6 +90,9 @@ proc run_case {name cap_q cap_c inv_q inv_c {edit {}} {params {}}} {
     set lines  [split $text \n]
     if {[llength $params] > 0} {
         set end [lsearch -regexp $lines {^\.end\s*$}]
+        if {$end < 0} {
+            error "$bench has no .end line"
+        }
         foreach {key value} $params {
             set lines [linsert $lines $end ".param $key = $value"]
         }

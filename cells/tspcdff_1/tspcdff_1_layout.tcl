@@ -40,11 +40,11 @@ set left_cont [expr {[gx 0] - $rule(cont_to_gate) - $rule(cont)}]
 # Rows
 # ----------------------------------------------------------------------------
 
-# NMOS bottom: the NMOS gates keep 0.30 um from the tap's pSD band (pSD.j);
+# NMOS bottom: the NMOS gates keep clear of the tap's pSD band (pSD.j), and
 # the gate end cap then clears the VSS tap with room to spare (Gat.d).
-# PMOS top: pSD must enclose the PMOS gates by 0.30 um (pSD.i).
-set n_bottom [expr {$row(psd_tap_top) + 0.30}]
-set p_top    [expr {$row(psd_pmos_top) - 0.30}]
+# PMOS top: pSD must enclose the PMOS gates (pSD.i).
+set n_bottom [expr {$row(psd_tap_top) + $rule(psd_to_gate)}]
+set p_top    [expr {$row(psd_pmos_top) - $rule(psd_to_gate)}]
 set n_top    [expr {$n_bottom + 0.84}]
 set p_bottom [expr {$p_top - 0.84}]
 
@@ -229,14 +229,21 @@ rowcell::wire [cx 8] $n_strip [expr {[cx 8] + $rule(cont)}] $p_strip
 # Pins
 # ----------------------------------------------------------------------------
 
-# Each pin covers a Metal1 and Metal2 track crossing with room for a Via1.
-rowcell::wire 0.815 $r1 1.225 1.79
-rowcell::wire 1.295 1.97 1.585 2.25
-rowcell::wire [cx 8] 1.575 5.43 1.785
+# Each pin covers a Metal1 and Metal2 track crossing with room for a Via1,
+# and reaches from there to its own wiring.
+lassign [rowcell::crossing 2 4] x y
+set d_pad [list [expr {$x - 0.145}] $r1 [expr {$x + 0.265}] [expr {$y + 0.11}]]
+lassign [rowcell::crossing 3 5] x y
+set clk_pad [list [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.15}]]
+lassign [rowcell::crossing 11 4] x y
+set q_pad [list [cx 8] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]]
 
-rowcell::pin CLK 1 input  signal 1.295 1.97 1.585 2.25
-rowcell::pin D   2 input  signal 0.815 $r1 1.225 1.79
-rowcell::pin Q   3 output signal [cx 8] 1.575 5.43 1.785
+foreach pad [list $d_pad $clk_pad $q_pad] {
+    rowcell::wire {*}$pad
+}
+rowcell::pin CLK 1 input  signal {*}$clk_pad
+rowcell::pin D   2 input  signal {*}$d_pad
+rowcell::pin Q   3 output signal {*}$q_pad
 rowcell::supply_ports 4
 
 rowcell::netlabel A [expr {$left_cont + 0.08}] [expr {$t0 + 0.08}]

@@ -1,3 +1,5 @@
+# One passing and one failing test
+
 package require tcltest
 namespace import ::tcltest::*
 test fail-0 {passes} -body { expr {1 + 1} } -result 2

@@ -1,3 +1,5 @@
+# Two passing tests
+
 package require tcltest
 namespace import ::tcltest::*
 test pass-1 {one} -body { expr {1 + 1} } -result 2
