@@ -62,7 +62,47 @@ The first review of the architecture reported the findings below, each as a sche
      - Outputs taken from the two complementary sides of a differential stage, with a cross-coupled pair that agrees with both drivers.
      - Pending (release 2): logic check, DC operating point and skew bench of cml2cmosd_2.
 
-2 Second review of the architecture
+2 Review of the first drawn cell
+================================
+
+A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlist, with the planned gated inverters added at schematic level as a stand-in for tspckdff_1, and placed four tspcdff_1 in a routed block of kit cells. Its findings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - D low, Q = 0 and CLK stopped low. The stage-2 middle nodes charge through MN2A and MN2B, so the first capture of 0 after the stop glitches Q by 11.7% of VDD in tspcdff_1 after 1 us and by 12.5% in the keeper stand-in after a settled stop (ff, -40 C). A bench with 1 ns periods reads 7.4% and passes.
+     - high
+     - @F10@
+     - @C10@
+   * - 11
+     - Three Metal1 runs of B lie at the 0.18 um minimum from CLK. Magic extracts 0.819 fF from CLK to B, 53% of B's wiring capacitance, and the glitch at ff, -40 C doubles (6.28% against 3.58% with that capacitance moved to VSS).
+     - medium
+     - @F11@
+     - @C11@
+   * - 12
+     - The 5 mV peak-to-peak limit on VBN at 2 GHz had no row and no pending entry.
+     - low
+     - The pending row project:spec:vbn_ripple holds it until cmlbias_1 and its bench exist.
+     - Pending (release 2): VBN ripple bench on the extracted cmlbias_1 with one receiver and one transmitter.
+   * - 13
+     - CLK's pin Metal1 covers D's only Metal2 column (x = 0.96 um), and D and Q have one on-grid column each.
+     - medium
+     - @F13@
+     - @C13@
+   * - 14
+     - The flow scripts' ihp-sg13g2 platform ignores ADDITIONAL_LIBS, leaves the project cells' supplies open when dont_touch is set before the power grid, and fails to build its grid below a core of about 54 um (PDN-0185).
+     - medium
+     - The block sets ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, applies dont_touch after the supplies are joined, and is at least 54 um wide or brings its own grid script.
+     - Pending (step 6): the clockpath block in signoff's routed check.
+
+3 Second review of the architecture
 ===================================
 
 A second reading of the architecture and specification gave the cases below. No simulation was run for them, because each concerns a cell or bench that is not built yet. The rule that each case sets is carried in the matching row of ``signoff/pending`` until its part is built.
@@ -76,28 +116,28 @@ A second reading of the architecture and specification gave the cases below. No 
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 10
+   * - 15
      - tspckdff_1 holds Q = 1 with 100 fF on Q at 2 GHz and captures 0. GI3 reads the slow pin Q, so after CLK falls it pulls the floating node C low again and the captured 0 is lost.
      - high
      - GI3 is to be driven from a small inverter on C, not from pin Q.
      - Pending (step 3): capture bench also at 2 GHz with the largest Liberty load on Q at every corner.
-   * - 11
+   * - 16
      - The GI2 race on node B has a current ratio near 3.7, because MN4 and MN5 stayed at 0.84 um, and near 2.5 in tspckdffr_1. Mismatch is sampled at tt only, while ff is the worst corner.
      - high
      - The six-times rule is to be applied to MN4 and MN5 and to the reset device, with MN2 and MN3 then at twice stage 3.
      - Pending (step 3): capture_mismatch also at the fast corner.
-   * - 12
+   * - 17
      - The hold bench never stops the clock high with a 0 stored. A GI2 with a weak or miswired NMOS pair lets B rise by leakage within about 0.1 us at ff, 125 C, and every row still passes.
      - high
      - Two clock-high stops after a captured 0 are to be added, one with D low and one with D raised, with opposing sinks.
      - Pending (step 3): keeper_hold with q_kept_high = 1 required in every run.
-   * - 13
+   * - 18
      - cmos2cml_1 has no row for rise/fall delay mismatch or for delay shift under supply ripple, so a transmitter that moves by 40 ps under 25 mV ripple meets every row.
      - medium
      - Rows for rise/fall delay mismatch and for peak-to-peak delay shift under 25 mV, 10 MHz ripple are to be added, with the bias fixture on the rippled supply.
      - Pending (steps 4 and 5): project rows tx_edge_mismatch and tx_ripple.
 
-3 Findings of step 1
+4 Findings of step 1
 ====================
 
 The cases below were found while building the row template and tspcdff_1.
@@ -111,17 +151,17 @@ The cases below were found while building the row template and tspcdff_1.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 14
+   * - 19
      - The glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. In the step 1 signoff run at ff it was 6.3% of VDD with the bench's 1 ns clock period and 8.6% with a 100 ns period, against the 10% limit. The glitch keeps growing with longer clock-low times.
      - medium
      - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. A project row holds the glitch at a 100 ns period, the datasheet must state the longest clock-low interval, and tspcdff_1 is to be marked dont_use in Liberty.
      - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, period 100 ns and two captures). The datasheet limit is pending (step 7).
-   * - 15
+   * - 20
      - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
      - low
      - The template carries the measured 0.255 um, and the pins of tspcdff_1 keep it.
      - ``tests/template.test`` and signoff's lef check.
-   * - 16
+   * - 21
      - The architecture gives the NWell bottom as 1.74 um, which is the bounding box of sg13g2_dfrbp_1. At the cell sides every measured cell has 1.75 um.
      - low
      - The template carries 1.75 um, measured at the sides, so abutted wells meet.
