@@ -8,27 +8,34 @@ namespace eval rowcell {
     variable width
 
     # ------------------------------------------------------------------------
-    # Kit layout rules used by the generators (SG13G2 Layout Rules, 5.5 to 5.16)
+    # Kit layout rules used by the generators (SG13G2 Layout Rules, 5.5 to 5.19)
     # ------------------------------------------------------------------------
 
+    # The third column names the rule.
     variable rule
-    array set rule {
-        gate_length     0.13
-        gate_endcap     0.18
-        poly_to_active  0.07
-        active_space    0.21
-        cont            0.16
-        cont_space      0.18
-        cont_to_gate    0.11
-        active_on_cont  0.07
-        poly_on_cont    0.07
-        pcont_to_active 0.14
-        psd_to_gate     0.30
-        m1_width        0.16
-        m1_space        0.18
-        m1_endcap       0.05
-        via1            0.19
-        grid            0.005
+    foreach {key value name} {
+        gate_length      0.13   Gat.a
+        gate_endcap      0.18   Gat.c
+        poly_space       0.18   Gat.b
+        poly_to_active   0.07   Gat.d
+        active_space     0.21   Act.b
+        cont             0.16   Cnt.a
+        cont_space       0.18   Cnt.b
+        active_on_cont   0.07   Cnt.c
+        poly_on_cont     0.07   Cnt.d
+        pcont_to_active  0.14   Cnt.e
+        cont_to_gate     0.11   Cnt.f
+        psd_to_gate      0.30   pSD.i,pSD.j
+        m1_width         0.16   M1.a
+        m1_space         0.18   M1.b
+        m1_endcap        0.05   M1.c1
+        m1_area          0.09   M1.d
+        via1             0.19   V1.a
+        m1_on_via1       0.01   V1.c
+        m1_endcap_via1   0.05   V1.c1
+        grid             0.005  -
+    } {
+        set rule($key) $value
     }
 
     # contacted gate pitch: gate, two contact clearances and one contact
@@ -64,6 +71,16 @@ proc rowcell::crossing {column track} {
     variable row
     return [list [expr {$row(m2_offset) + $column * $row(m2_pitch)}] \
                  [expr {$row(m1_offset) + $track * $row(m1_pitch)}]]
+}
+
+# Metal1 that a Via1 at a crossing needs, with its end caps along the track
+proc rowcell::landing {column track} {
+    variable rule
+    lassign [crossing $column $track] x y
+    set half   [expr {$rule(via1) / 2.0}]
+    set along  [expr {$half + $rule(m1_endcap_via1)}]
+    set across [expr {$half + $rule(m1_on_via1)}]
+    return [list [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]
 }
 
 proc rowcell::on_grid {value} {
@@ -121,6 +138,19 @@ proc rowcell::wire {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
+# contact column at x, one cut at each y
+proc rowcell::cuts {type x ys} {
+    foreach y $ys {
+        cut $type $x $y
+    }
+}
+
+# Metal1 of contact width over a contact column, from y1 to y2
+proc rowcell::strap {x y1 y2} {
+    variable rule
+    wire $x $y1 [expr {$x + $rule(cont)}] $y2
+}
+
 # ----------------------------------------------------------------------------
 # Row furniture: rails, taps, wells and implant bands
 # ----------------------------------------------------------------------------
@@ -174,6 +204,20 @@ proc rowcell::wells {} {
 proc rowcell::netlabel {name x y} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $name c m1
+}
+
+# A diffusion node with no wiring gets a contact column and a Metal1 patch,
+# because Magic writes no label on diffusion to the GDS. The patch has end
+# caps over the cuts and grows upwards to the least Metal1 area.
+proc rowcell::node_label {name type x ys} {
+    variable rule
+    cuts $type $x $ys
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $rule(m1_endcap)}]
+    set top    [expr {[tcl::mathfunc::max {*}$ys] + $rule(cont) + $rule(m1_endcap)}]
+    set least  [expr {ceil($rule(m1_area) / $rule(cont) / $rule(grid)) * $rule(grid)}]
+    set top    [expr {max($top, $bottom + $least)}]
+    strap $x $bottom $top
+    netlabel $name [expr {$x + $rule(cont) / 2.0}] [expr {($bottom + $top) / 2.0}]
 }
 
 # port on the Metal1 rectangle x1 y1 x2 y2, which must already be drawn
