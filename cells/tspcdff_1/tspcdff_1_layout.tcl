@@ -19,6 +19,39 @@ upvar 0 rowcell::rule rule
 set width [rowcell::begin tspcdff_1 12]
 
 # ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Widths from the schematic. MP5 is given per finger.
+array set device {
+    MP1   0.84
+    MP2   0.84
+    MP3   0.84
+    MP4   0.84
+    MP5   0.56
+    MN1   0.42
+    MN2A  0.84
+    MN3A  0.84
+    MN2B  0.84
+    MN3B  0.84
+    MN4   0.84
+    MN5   0.84
+    MN6   0.74
+}
+
+# Gate columns, left to right:
+#
+#   column   0    1     2     3     4     5    6    7     8
+#   PMOS     MP1  MP2   -     -     MP3   MP4  -    MP5   MP5
+#   NMOS     MN1  MN3A  MN2A  MN2B  MN3B  MN5  MN4  -     MN6
+#   gate     D    CLK   A     A     CLK   B    CLK  C     C
+#
+# D sits at the left and Q at the right, so the pins of D, CLK and Q each
+# have Metal2 columns that no other pin covers. CLK is joined on poly from
+# column 1 to column 4 and on Metal1 from column 4 to column 6, so that the
+# Metal1 of A, B and C never crosses or follows CLK's Metal1.
+
+# ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
 
@@ -27,14 +60,36 @@ set edge  0.18
 set pitch [rowcell::pitch]
 set first [expr {$edge + $rule(active_on_cont) + $rule(cont) + $rule(cont_to_gate)}]
 
+# MN4's drain is drawn long, so that C's strap keeps twice the Metal1 space
+# from the CLK pad on MN4's gate. The pad reaches one end cap past a centred
+# cut, and columns 7 and 8 move right by the same amount.
+set clk_gap     [expr {2 * $rule(m1_space)}]
+set pad_reach   [expr {($rule(cont) - $rule(gate_length)) / 2.0 + $rule(m1_endcap)}]
+set c_clearance [rowcell::on_grid [expr {$clk_gap + $pad_reach - $rule(cont_to_gate)}]]
+
 # left edge of gate column k, and of the contact slot to its right
 proc gx {k} {
-    expr {$::first + $k * $::pitch}
+    set x [expr {$::first + $k * $::pitch}]
+    if {$k >= 7} {
+        set x [expr {$x + $::c_clearance}]
+    }
+    return $x
 }
 proc cx {k} {
     expr {[gx $k] + $::rule(gate_length) + $::rule(cont_to_gate)}
 }
-set left_cont [expr {[gx 0] - $rule(cont_to_gate) - $rule(cont)}]
+proc gate_right {k} {
+    expr {[gx $k] + $::rule(gate_length)}
+}
+
+# cut centred on a gate column
+proc centred_cut {k} {
+    expr {[gx $k] + ($::rule(gate_length) - $::rule(cont)) / 2.0}
+}
+
+set left_cont  [expr {[gx 0] - $rule(cont_to_gate) - $rule(cont)}]
+set c_cont     [expr {[cx 6] + $c_clearance}]
+set mp5_cont   [expr {[gx 7] - $rule(cont_to_gate) - $rule(cont)}]
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -45,8 +100,8 @@ set left_cont [expr {[gx 0] - $rule(cont_to_gate) - $rule(cont)}]
 # PMOS top: pSD must enclose the PMOS gates (pSD.i).
 set n_bottom [expr {$row(psd_tap_top) + $rule(psd_to_gate)}]
 set p_top    [expr {$row(psd_pmos_top) - $rule(psd_to_gate)}]
-set n_top    [expr {$n_bottom + 0.84}]
-set p_bottom [expr {$p_top - 0.84}]
+set n_top    [expr {$n_bottom + $device(MN2A)}]
+set p_bottom [expr {$p_top - $device(MP1)}]
 
 set cut_step [expr {$rule(cont) + $rule(cont_space)}]
 set n_cut1   [expr {$n_bottom + $rule(active_on_cont)}]
@@ -54,18 +109,34 @@ set n_cut2   [expr {$n_cut1 + $cut_step}]
 set p_cut2   [expr {$p_top - $rule(active_on_cont) - $rule(cont)}]
 set p_cut1   [expr {$p_cut2 - $cut_step}]
 
-# Channel tracks, bottom edges. Poly contacts sit on r1 to r3 only, which
-# keep Cnt.e from both rows; t0 and t4 run over the diffusion.
-set r1 [expr {$n_top + $rule(pcont_to_active)}]
-set r2 [expr {$r1 + $cut_step}]
-set r3 [expr {$r2 + $cut_step}]
-set t0 [expr {$r1 - $rule(m1_space) - $rule(m1_width)}]
-set t4 [expr {$r3 + $rule(m1_width) + $rule(m1_space)}]
-set top_end [expr {$p_top + $rule(gate_endcap)}]
+set top_end    [expr {$p_top + $rule(gate_endcap)}]
 set bottom_end [expr {$n_bottom - $rule(gate_endcap)}]
+set n_strip    [expr {$n_cut1 - $rule(m1_endcap)}]
+set p_strip    [expr {$p_cut2 + $rule(cont) + $rule(m1_endcap)}]
+
+# Channel, bottom edges of poly cuts and wires:
+#   low    poly cuts of A, just clear of the NMOS (Cnt.e)
+#   clk    poly cuts of CLK, centred on the Metal1 track of the CLK and Q pins
+#   mid    poly cut of C
+#   link   CLK's poly from column 1 to column 4, Gat.b above A's pads
+#   high   poly cut of B, just clear of the PMOS (Cnt.e)
+#   upper  Metal1 of A, B and C along the top of the channel
+set pin_track 4
+set d_track   5
+set pin_y [lindex [rowcell::crossing 0 $pin_track] 1]
+
+set low   [expr {$n_top + $rule(pcont_to_active)}]
+set clk   [expr {$pin_y - $rule(cont) / 2.0}]
+set mid   [expr {$low + $cut_step}]
+set link  [expr {$low + $rule(cont) + $rule(poly_on_cont) + $rule(poly_space)}]
+set high  [expr {$p_bottom - $rule(pcont_to_active) - $rule(cont)}]
+set upper [expr {$high + $rule(m1_width) + $rule(m1_space)}]
 
 proc top {y} {
     expr {$y + $::rule(m1_width)}
+}
+proc cut_top {y} {
+    expr {$y + $::rule(cont)}
 }
 
 # ----------------------------------------------------------------------------
@@ -80,165 +151,168 @@ rowcell::rails
 # Diffusion
 # ----------------------------------------------------------------------------
 
-set overhang [expr {$rule(active_on_cont) + $rule(cont)}]
+set enclose  $rule(active_on_cont)
+set overhang [expr {$rule(cont) + $rule(active_on_cont)}]
 
-# MN1 (0.42 um), then MN3, MN2, MN2, MN3, MN5, MN4 (0.84 um)
-rowcell::rect ndiff [expr {[cx 0] - $rule(active_on_cont)}] $n_bottom \
-    [expr {[cx 1] + $rule(cont)}] [expr {$n_bottom + 0.42}]
+# MN1, then MN3A, MN2A, MN2B, MN3B, MN5 and MN4 on one strip
+rowcell::rect ndiff $edge $n_bottom [expr {[cx 0] + $overhang}] [expr {$n_bottom + $device(MN1)}]
 # the wide part starts Gat.d clear of the MN1 gate
-rowcell::rect ndiff [expr {[gx 1] + $rule(gate_length) + $rule(poly_to_active)}] $n_bottom \
-    [expr {[cx 7] + $overhang}] $n_top
-# MN6 (0.74 um)
-rowcell::rect ndiff [expr {[cx 8] - $rule(active_on_cont)}] $n_bottom \
-    [expr {[cx 9] + $overhang}] [expr {$n_bottom + 0.74}]
+rowcell::rect ndiff [expr {[gate_right 0] + $rule(poly_to_active)}] $n_bottom \
+    [expr {$c_cont + $overhang}] $n_top
+# MN6
+rowcell::rect ndiff [expr {[cx 7] - $enclose}] $n_bottom \
+    [expr {[cx 8] + $overhang}] [expr {$n_bottom + $device(MN6)}]
 
-# MP2, MP1, MP3
-rowcell::rect pdiff $edge $p_bottom [expr {[cx 2] + $overhang}] $p_top
-# MP4
-rowcell::rect pdiff [expr {[cx 5] - $rule(active_on_cont)}] $p_bottom \
-    [expr {[cx 6] + $overhang}] $p_top
-# MP5, two fingers of 0.56 um
-rowcell::rect pdiff [expr {[cx 7] - $rule(active_on_cont)}] [expr {$p_top - 0.56}] \
-    [expr {[cx 9] + $overhang}] $p_top
-
-# ----------------------------------------------------------------------------
-# Diffusion contacts
-# ----------------------------------------------------------------------------
-
-foreach {x rows} [list \
-    [cx 0] [list $n_cut1] \
-    [cx 1] [list $n_cut1] \
-    [cx 3] [list $n_cut1 $n_cut2] \
-    [cx 5] [list $n_cut1 $n_cut2] \
-    [cx 7] [list $n_cut1 $n_cut2] \
-    [cx 8] [list $n_cut1 $n_cut2] \
-    [cx 9] [list $n_cut1 $n_cut2]] {
-    foreach y $rows {
-        rowcell::cut ndc $x $y
-    }
-}
-foreach {x rows} [list \
-    $left_cont [list $p_cut1 $p_cut2] \
-    [cx 1] [list $p_cut1 $p_cut2] \
-    [cx 2] [list $p_cut1 $p_cut2] \
-    [cx 5] [list $p_cut2] \
-    [cx 6] [list $p_cut1 $p_cut2] \
-    [cx 7] [list $p_cut2] \
-    [cx 8] [list $p_cut2] \
-    [cx 9] [list $p_cut2]] {
-    foreach y $rows {
-        rowcell::cut pdc $x $y
-    }
-}
+# MP1 and MP2
+rowcell::rect pdiff $edge $p_bottom [expr {[cx 1] + $overhang}] $p_top
+# MP3 and MP4
+rowcell::rect pdiff [expr {[cx 3] - $enclose}] $p_bottom [expr {[cx 5] + $overhang}] $p_top
+# MP5, two fingers
+rowcell::rect pdiff [expr {$mp5_cont - $enclose}] [expr {$p_top - $device(MP5)}] \
+    [expr {[cx 8] + $overhang}] $p_top
 
 # ----------------------------------------------------------------------------
 # Gates
 # ----------------------------------------------------------------------------
 
-set pad_down [expr {$rule(poly_on_cont)}]
-set pad_up   [expr {$rule(cont) + $rule(poly_on_cont)}]
-
-# D, CLK (MP3 and MN3), B, C: both rows
-foreach k {1 2 6 9} {
+# D, CLK, CLK, B, C: both rows
+foreach k {0 1 4 5 8} {
     rowcell::gate [gx $k] $bottom_end $top_end
 }
-# CLK of MP2, C of MP5: PMOS only
-rowcell::gate [gx 0] [expr {$r3 - $pad_down}] $top_end
-rowcell::gate [gx 8] [expr {$r2 - $pad_down}] $top_end
-# A of MN2, CLK of MN3 and MN4: NMOS only
-rowcell::gate [gx 3] $bottom_end [expr {$r1 + $pad_up}]
-rowcell::gate [gx 4] $bottom_end [expr {$r1 - $pad_down + $rule(gate_length)}]
-rowcell::gate [gx 5] $bottom_end [expr {$r3 + $pad_up}]
-rowcell::gate [gx 7] $bottom_end [expr {$r1 + $pad_up}]
 
-# Pads that sit beside their gate reach towards the free side, which keeps
-# their Metal1 clear of the diffusion contacts next to the gate.
-set clear [expr {$rule(gate_length) + $rule(poly_to_active) + 0.11}]
-set toward [expr {$pitch - $rule(gate_length) - 0.18}]
+# A: MN2A and MN2B, bridged across the B contact, with the pad beside MN2A.
+# The pad keeps M1.b from B's strap.
+set a_cut [expr {[cx 2] - $rule(m1_space) - $rule(cont)}]
+set bridge_bottom [expr {$low - $rule(poly_on_cont)}]
+rowcell::gate [gx 2] $bottom_end [expr {[cut_top $low] + $rule(poly_on_cont)}]
+rowcell::gate [gx 3] $bottom_end [expr {$bridge_bottom + $rule(gate_length)}]
+rowcell::rect poly [gx 2] $bridge_bottom [gate_right 3] [expr {$bridge_bottom + $rule(gate_length)}]
+rowcell::polycut $a_cut $low [gx 2] [gate_right 2]
 
-rowcell::polycut [expr {[gx 0] + 0.10}] $r3 [gx 0] [expr {[gx 1] - 0.18}]
-rowcell::polycut [expr {[gx 1] - 0.015}] $r1 [gx 1] [expr {[gx 1] + $rule(gate_length)}]
-rowcell::polycut [expr {[gx 2] - 0.015}] $r3 [gx 2] [expr {[gx 2] + $rule(gate_length)}]
-rowcell::polycut [expr {[gx 3] - 0.13}] $r1 [expr {[gx 2] + $rule(gate_length) + 0.18}] \
-    [expr {[gx 3] + $rule(gate_length)}]
-rowcell::rect poly [expr {[gx 3] + $rule(gate_length)}] [expr {$r1 - $pad_down}] \
-    [expr {[gx 4] + $rule(gate_length)}] [expr {$r1 - $pad_down + $rule(gate_length)}]
-foreach y [list $r1 $r3] {
-    rowcell::polycut [expr {[gx 5] - 0.13}] $y [expr {[gx 4] + $rule(gate_length) + 0.18}] \
-        [expr {[gx 5] + $rule(gate_length)}]
+# CLK: the link from column 1 to column 4 runs above A's pad, and the pad on
+# column 4 is filled up to it on the left to leave no notch. That pad reaches
+# left, away from B's gate.
+set clk_cut4 [expr {[gate_right 4] - $rule(poly_on_cont) - $rule(cont)}]
+set clk_cut6 [centred_cut 6]
+rowcell::gate [gx 6] $bottom_end [expr {[cut_top $clk] + $rule(poly_on_cont)}]
+rowcell::polycut $clk_cut4 $clk [gx 4] [gate_right 4]
+rowcell::polycut $clk_cut6 $clk [gx 6] [gate_right 6]
+rowcell::rect poly [gate_right 1] $link [gx 4] [expr {$link + $rule(gate_length)}]
+rowcell::rect poly [expr {$clk_cut4 - $rule(poly_on_cont)}] [expr {$clk - $rule(poly_on_cont)}] \
+    [gx 4] [expr {$link + $rule(gate_length)}]
+
+# B: the pad reaches left from MP4's gate and keeps M1.b from C's strap
+set b_cut [expr {[cx 5] - $rule(m1_space) - $rule(cont)}]
+rowcell::polycut $b_cut $high [gx 5] [gate_right 5]
+
+# D
+set d_cut_y [expr {[lindex [rowcell::crossing 0 $d_track] 1] - $rule(cont) / 2.0}]
+rowcell::polycut [centred_cut 0] $d_cut_y [gx 0] [gate_right 0]
+
+# C: MP5's first finger on the PMOS only, bridged to column 8 below Q's
+# strap. The cut keeps M1.b from Q's strap.
+set c_cut [expr {[cx 7] - $rule(m1_space) - $rule(cont)}]
+set c_bridge [expr {$mid - $rule(poly_on_cont)}]
+rowcell::gate [gx 7] $c_bridge $top_end
+rowcell::polycut $c_cut $mid [gx 7] [gate_right 7]
+rowcell::rect poly [gx 7] $c_bridge [gate_right 8] [expr {$c_bridge + $rule(gate_length)}]
+
+# ----------------------------------------------------------------------------
+# Diffusion contacts
+# ----------------------------------------------------------------------------
+
+# MN1's side of the strip holds one row of cuts, and so do MP4's VDD and
+# MP5, which leaves the upper track free below them.
+set n_both [list $n_cut1 $n_cut2]
+set p_both [list $p_cut1 $p_cut2]
+foreach {x rows} [list \
+    $left_cont [list $n_cut1] \
+    [cx 0]     [list $n_cut1] \
+    [cx 2]     $n_both \
+    [cx 4]     $n_both \
+    $c_cont    $n_both \
+    [cx 7]     $n_both \
+    [cx 8]     $n_both] {
+    rowcell::cuts ndc $x $rows
 }
-rowcell::polycut [expr {[gx 6] - 0.13}] $r3 [expr {[gx 5] + $rule(gate_length) + 0.18}] \
-    [expr {[gx 6] + $rule(gate_length)}]
-rowcell::polycut [expr {[gx 7] - 0.13}] $r1 [expr {[gx 6] + $rule(gate_length) + 0.18}] \
-    [expr {[gx 7] + $rule(gate_length)}]
-rowcell::polycut [expr {[gx 8] - 0.13}] $r2 [expr {[gx 7] + $rule(gate_length) + 0.18}] \
-    [expr {[gx 8] + $rule(gate_length)}]
-rowcell::rect poly [expr {[gx 8] + $rule(gate_length)}] [expr {$r2}] \
-    [expr {[gx 9]}] [expr {$r2 + $rule(gate_length)}]
+foreach {x rows} [list \
+    $left_cont $p_both \
+    [cx 1]     $p_both \
+    [cx 3]     $p_both \
+    [cx 4]     [list $p_cut2] \
+    [cx 5]     $p_both \
+    $mp5_cont  [list $p_cut2] \
+    [cx 7]     [list $p_cut2] \
+    [cx 8]     [list $p_cut2]] {
+    rowcell::cuts pdc $x $rows
+}
 
 # ----------------------------------------------------------------------------
 # Supply straps
 # ----------------------------------------------------------------------------
 
-set rail_half [expr {$row(rail_width) / 2.0}]
-rowcell::wire [cx 1] $row(vss_rail_y) [expr {[cx 1] + $rule(cont)}] [expr {[top $n_cut1] + $rule(m1_endcap)}]
-foreach k {5 9} {
-    rowcell::wire [cx $k] $row(vss_rail_y) [expr {[cx $k] + $rule(cont)}] [expr {[top $n_cut2] + $rule(m1_endcap)}]
+rowcell::strap [cx 0] $row(vss_rail_y) [expr {[cut_top $n_cut1] + $rule(m1_endcap)}]
+foreach x [list [cx 4] [cx 8]] {
+    rowcell::strap $x $row(vss_rail_y) [expr {[cut_top $n_cut2] + $rule(m1_endcap)}]
 }
-rowcell::wire [cx 1] [expr {$p_cut1 - $rule(m1_endcap)}] [expr {[cx 1] + $rule(cont)}] $row(vdd_rail_y)
-foreach k {5 7 9} {
-    rowcell::wire [cx $k] [expr {$p_cut2 - $rule(m1_endcap)}] [expr {[cx $k] + $rule(cont)}] $row(vdd_rail_y)
+rowcell::strap $left_cont [expr {$p_cut1 - $rule(m1_endcap)}] $row(vdd_rail_y)
+foreach x [list [cx 4] $mp5_cont [cx 8]] {
+    rowcell::strap $x [expr {$p_cut2 - $rule(m1_endcap)}] $row(vdd_rail_y)
 }
 
 # ----------------------------------------------------------------------------
 # Signal wiring
 # ----------------------------------------------------------------------------
 
-set n_strip [expr {$n_cut1 - $rule(m1_endcap)}]
-set p_strip [expr {[top $p_cut2] + $rule(m1_endcap)}]
+# A: MN1's drain, MP2's drain and the pad of MN2A and MN2B
+rowcell::strap $left_cont $n_strip [top $low]
+rowcell::wire $left_cont $low [expr {$a_cut + $rule(cont)}] [top $low]
+rowcell::wire $a_cut [expr {$low - $rule(m1_endcap)}] [expr {$a_cut + $rule(cont)}] [top $upper]
+rowcell::wire [cx 1] $upper [expr {$a_cut + $rule(cont)}] [top $upper]
+rowcell::strap [cx 1] $upper $p_strip
 
-# A
-rowcell::wire $left_cont $t0 [expr {$left_cont + $rule(cont)}] $p_strip
-rowcell::wire [cx 0] $n_strip [expr {[cx 0] + $rule(cont)}] [top $t0]
-rowcell::wire $left_cont $t0 [expr {[gx 3] + 0.03}] [top $t0]
-rowcell::wire [expr {[gx 3] - 0.13}] $t0 [expr {[gx 3] + 0.03}] [expr {[top $r1] + $rule(m1_endcap)}]
+# B: the NMOS stacks' drain, MP3's drain and the pad of MP4 and MN5
+rowcell::strap [cx 2] $n_strip [top $upper]
+rowcell::wire [cx 2] $upper [expr {$b_cut + $rule(cont)}] [top $upper]
+rowcell::strap [cx 3] $upper $p_strip
+rowcell::strap $b_cut [expr {$high - $rule(m1_endcap)}] [top $upper]
 
-# B
-rowcell::wire [cx 3] $n_strip [expr {[cx 3] + $rule(cont)}] [top $r2]
-rowcell::wire [cx 3] $r2 [expr {[gx 6] + 0.03}] [top $r2]
-rowcell::wire [expr {[gx 6] - 0.13}] $r2 [expr {[gx 6] + 0.03}] [top $t4]
-rowcell::wire [cx 2] $t4 [expr {[gx 6] + 0.03}] [top $t4]
-rowcell::wire [cx 2] $t4 [expr {[cx 2] + $rule(cont)}] $p_strip
-
-# CLK
-set clk_cut [expr {[gx 0] + 0.10}]
-rowcell::wire $clk_cut [expr {$r3 - $rule(m1_endcap)}] [expr {$clk_cut + $rule(cont)}] [expr {[top $r3] + $rule(m1_endcap)}]
-rowcell::wire $clk_cut $r3 [expr {[gx 5] + 0.03 + $rule(m1_endcap)}] [top $r3]
-rowcell::wire [expr {[gx 5] - 0.13 - $rule(m1_endcap)}] $r1 [expr {[gx 7] + 0.03}] [top $r1]
-rowcell::wire [expr {[gx 7] - 0.13}] [expr {$r1 - $rule(m1_endcap)}] [expr {[gx 7] + 0.03}] [expr {[top $r1] + $rule(m1_endcap)}]
-
-# C
-rowcell::wire [cx 6] $t4 [expr {[cx 6] + $rule(cont)}] $p_strip
-rowcell::wire [cx 6] $t4 [expr {[gx 8] + 0.03}] [top $t4]
-rowcell::wire [cx 7] $n_strip [expr {[gx 8] + 0.03}] [top $t4]
+# C: MN4's drain, MP4's drain and the pad of MP5 and MN6
+rowcell::strap $c_cont $n_strip [top $upper]
+rowcell::wire [cx 5] $upper [expr {$c_cont + $rule(cont)}] [top $upper]
+rowcell::strap [cx 5] $upper $p_strip
+rowcell::wire $c_cont [expr {$mid - $rule(m1_endcap)}] [expr {$c_cut + $rule(cont)}] \
+    [expr {[cut_top $mid] + $rule(m1_endcap)}]
 
 # Q
-rowcell::wire [cx 8] $n_strip [expr {[cx 8] + $rule(cont)}] $p_strip
+rowcell::strap [cx 7] $n_strip $p_strip
 
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
-# Each pin covers a Metal1 and Metal2 track crossing with room for a Via1,
-# and reaches from there to its own wiring.
-lassign [rowcell::crossing 2 4] x y
-set d_pad [list [expr {$x - 0.145}] $r1 [expr {$x + 0.265}] [expr {$y + 0.11}]]
-lassign [rowcell::crossing 3 5] x y
-set clk_pad [list [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.15}]]
-lassign [rowcell::crossing 11 4] x y
-set q_pad [list [cx 8] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]]
+# Each pin holds two Via1 landings on its own Metal2 columns, and no pin's
+# Metal1 reaches another pin's column.
+proc span {first_landing last_landing} {
+    lassign $first_landing x1 y1
+    lassign $last_landing - - x2 y2
+    list $x1 $y1 $x2 $y2
+}
 
-foreach pad [list $d_pad $clk_pad $q_pad] {
+set d_pad [span [rowcell::landing 1 $d_track] [rowcell::landing 2 $d_track]]
+
+# Between its landings CLK's bar is drawn at Metal1 width.
+set clk_pad [rowcell::landing 6 $pin_track]
+set bar_bottom [expr {$pin_y - $rule(m1_width) / 2.0}]
+rowcell::wire [expr {$clk_cut4 - $rule(m1_endcap)}] $bar_bottom \
+    [expr {$clk_cut6 + $rule(cont) + $rule(m1_endcap)}] [top $bar_bottom]
+rowcell::wire {*}[rowcell::landing 6 $pin_track]
+rowcell::wire {*}[rowcell::landing 7 $pin_track]
+
+set q_pad [span [rowcell::landing 10 $pin_track] [rowcell::landing 11 $pin_track]]
+lset q_pad 0 [expr {min([lindex $q_pad 0], [cx 7])}]
+
+foreach pad [list $d_pad $q_pad] {
     rowcell::wire {*}$pad
 }
 rowcell::pin CLK 1 input  signal {*}$clk_pad
@@ -246,9 +320,21 @@ rowcell::pin D   2 input  signal {*}$d_pad
 rowcell::pin Q   3 output signal {*}$q_pad
 rowcell::supply_ports 4
 
-rowcell::netlabel A [expr {$left_cont + 0.08}] [expr {$t0 + 0.08}]
-rowcell::netlabel B [expr {[cx 3] + 0.08}] [expr {$r2 + 0.08}]
-rowcell::netlabel C [expr {[cx 7] + 0.08}] [expr {$r2 + 0.08}]
+# ----------------------------------------------------------------------------
+# Inner nodes
+# ----------------------------------------------------------------------------
+
+set half [expr {$rule(cont) / 2.0}]
+rowcell::netlabel A [expr {$left_cont + $half}] [expr {$low + $rule(m1_width) / 2.0}]
+rowcell::netlabel B [expr {[cx 2] + $half}] [expr {$upper + $rule(m1_width) / 2.0}]
+rowcell::netlabel C [expr {[cx 5] + $half}] [expr {$upper + $rule(m1_width) / 2.0}]
+
+# n3 gets no patch. Its Metal1 would add 0.15 fF to n3, which C shares its
+# charge with at each rising edge, and raise the glitch at ff by about 0.2%
+# of VDD. The extraction names n3 from the schematic without a label.
+rowcell::node_label n1  pdc [cx 0] $p_both
+rowcell::node_label n2a ndc [cx 1] $n_both
+rowcell::node_label n2b ndc [cx 3] $n_both
 
 rowcell::finish $build
 quit -noprompt
