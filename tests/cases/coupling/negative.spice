@@ -1,0 +1,6 @@
+* negative capacitor
+.subckt tspcdff_1 CLK D Q VDD VSS
+Cw0 CLK a 3e-17
+Cw1 CLK b -8e-16
+Cw2 CLK c 2e-17
+.ends tspcdff_1

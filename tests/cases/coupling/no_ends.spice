@@ -1,0 +1,5 @@
+* subcircuit with no .ends
+.subckt tspcdff_1 CLK D Q VDD VSS
+Cw0 CLK a 3e-17
+Cw1 CLK b 4e-17
+Cw2 CLK c 2e-17
