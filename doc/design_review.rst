@@ -79,13 +79,13 @@ A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlis
    * - 10
      - D low, Q = 0 and CLK stopped low. The stage-2 middle nodes charge through MN2A and MN2B, so the first capture of 0 after the stop glitches Q by 11.7% of VDD in tspcdff_1 after 1 us and by 12.5% in the keeper stand-in after a settled stop (ff, -40 C). A bench with 1 ns periods reads 7.4% and passes.
      - high
-     - @F10@
-     - @C10@
+     - tspcdff_1 is specified for clock-low intervals of at most 100 ns, and the project row glitch_slow_clock holds the first capture of 0 after 0 that follows such an interval. tspckdff_1's glitch_k bench is to start that capture from a settled clock-low state.
+     - Spec row glitch_slow_clock (bench glitch, 100.5 ns period, so CLK is low for 100 ns) at every corner. glitch_keeper with the settled state is pending (step 3), and the datasheet figure is pending (step 7).
    * - 11
      - Three Metal1 runs of B lie at the 0.18 um minimum from CLK. Magic extracts 0.819 fF from CLK to B, 53% of B's wiring capacitance, and the glitch at ff, -40 C doubles (6.28% against 3.58% with that capacitance moved to VSS).
      - medium
-     - @F11@
-     - @C11@
+     - tspcdff_1 was rerouted with CLK joined on poly between its gates and a single Metal1 bar clear of A, B and C. The extracted coupling from CLK fell to 0.117 fF (A), 0.187 fF (B) and 0.058 fF (C), and the glitch at ff, -40 C fell from 6.28% to 3.36% of VDD (1 ns period) and from 8.61% to 4.20% (100 ns). What remains on B comes mostly from B's gate lying between the CLK gates of MN3B and MN4.
+     - Project row clk_coupling (bench coupling, at most 0.2 fF from CLK to each of A, B and C), tests/coupling.test, and the glitch rows rerun on the rerouted cell. tspckdff_1's row is pending (step 3).
    * - 12
      - The 5 mV peak-to-peak limit on VBN at 2 GHz had no row and no pending entry.
      - low
@@ -94,8 +94,8 @@ A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlis
    * - 13
      - CLK's pin Metal1 covers D's only Metal2 column (x = 0.96 um), and D and Q have one on-grid column each.
      - medium
-     - @F13@
-     - @C13@
+     - Each pin of tspcdff_1 now has two Metal2 columns that no other pin's Metal1 crosses (D at x = 0.48 and 0.96 um, CLK at 2.88 and 3.36 um, Q at 4.80 and 5.28 um), with a Via1 landing centred on each track crossing.
+     - signoff's lef check holds the pin shapes to the layout. Routing into a denser placement is pending (step 6).
    * - 14
      - The flow scripts' ihp-sg13g2 platform ignores ADDITIONAL_LIBS, leaves the project cells' supplies open when dont_touch is set before the power grid, and fails to build its grid below a core of about 54 um (PDN-0185).
      - medium
