@@ -1,0 +1,7 @@
+# no_equals.toml    a corner line without =
+
+[[corner]]
+name    = "typ"
+process = "tt"
+vdd     1.2
+temp    = 25
