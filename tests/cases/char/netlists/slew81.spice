@@ -1,0 +1,4 @@
+* slew81: Y follows A, and rests at 0.81 of VDD while A is between 0.6 and 0.9 of VDD
+.subckt slew81 A Y VDD VSS
+btransfer Y VSS v = v(VDD) * pwl(v(A) / v(VDD), 0, 0, 0.6, 0.81, 0.9, 0.81, 1, 1)
+.ends
