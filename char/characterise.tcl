@@ -84,6 +84,11 @@ if {[catch {open $models} channel]} {
 set model_text [read $channel]
 close $channel
 
+# Outputs of this run go first, so that a failed run leaves no Liberty file.
+foreach name ${-corners} {
+    file delete [file join ${-out} ${-library}_$name.lib]
+}
+
 if {[catch {corners::read ${-limits}} all_corners]} {
     fail $all_corners
 }
@@ -100,7 +105,6 @@ if {[catch {cells::read_table ${-table}} table]} {
 }
 set cell_names [expr {${-cells} eq "" ? [dict keys $table] : ${-cells}}]
 
-# Outputs of this run go first, so that a failed run leaves no Liberty file.
 foreach name $chosen {
     file delete [file join ${-out} ${-library}_$name.lib]
 }

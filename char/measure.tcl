@@ -524,7 +524,11 @@ proc measure::leakage {context} {
         if {[dict get $row kind] eq "flop"} {
             lappend terms [expr {$out ? "IQ" : "!IQ"}]
         }
-        lappend result [list [join $terms &] [dict get $values power$index]]
+        set power [dict get $values power$index]
+        if {$power < -1e-12} {
+            error "leakage: state [join $terms &] draws [spice::num $power] W, less than nothing"
+        }
+        lappend result [list [join $terms &] $power]
         incr index
     }
     set figures([dict get $context key],leakage) $result
