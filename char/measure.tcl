@@ -96,7 +96,7 @@ proc measure::net {pin suffix} {
     return [string tolower $pin]$suffix
 }
 
-# One instance of the cell with its ties and open pins, and its sources.
+# One instance of the cell, with its ties and open pins.
 proc measure::instance {context name suffix} {
     set row [dict get $context row]
     set nets {}
@@ -162,10 +162,6 @@ proc measure::tail {end} {
     return [list [expr {$end - 0.2e-9}] $end 40e-12]
 }
 
-proc measure::opposite {direction} {
-    return [expr {$direction eq "rise" ? "fall" : "rise"}]
-}
-
 # ============================================================================
 # Sequences
 # ============================================================================
@@ -206,7 +202,6 @@ proc measure::expected_outputs {context steps levels_after} {
     set row [dict get $context row]
     set kind [dict get $row kind]
     set state 0
-    set clock_before 0
     set result {}
     foreach pin $steps levels $levels_after {
         switch -- $kind {
@@ -415,13 +410,12 @@ proc measure::passive_point {context i} {
         }
         set pin [lindex $steps $k]
         set direction [expr {[dict get [lindex $levels $k] $pin] ? "rise" : "fall"}]
-        set start [expr {[lindex $times $k] - $ramp / 2.0}]
         set seconds [expr {$gap - 1e-12}]
         set charge [expr {-[dict get $values ${name}_pin]}]
         set figures([dict get $context key],pin,$pin,$direction,$i,$name) [capacitance $charge $vdd $direction]
         set supply [expr {-[dict get $values ${name}_supply]}]
         set leak [expr {-[dict get $values ${name}_leak]}]
-        set figures([dict get $context key],passive,$pin,$direction,$i,$name) [energy $vdd $supply $leak $seconds 0 fall]
+        set figures([dict get $context key],passive,$pin,$direction,$i,$name) [energy $vdd $supply $leak $seconds 0 $direction]
     }
 }
 
@@ -437,7 +431,6 @@ proc measure::leakage {context} {
 
     set row    [dict get $context row]
     set vdd    [dict get $context vdd]
-    set cell   [dict get $context cell]
     set output [net [cells::output $row] {}]
     set slew   [dict get $context data_slew]
     set ramp   [spice::ramp $slew]
@@ -541,7 +534,7 @@ proc measure::leakage {context} {
 # The clock edge under test is t2. An earlier edge stores the opposite value,
 # and D moves to the value under test long before t2 (relaxed) or at the
 # tested time: before t2 by the setup time, or back after t2 by the hold time.
-proc measure::constraint_timing {context data_slew clock_slew} {
+proc measure::constraint_timing {data_slew clock_slew} {
     variable reach
     set clock_ramp [spice::ramp $clock_slew]
     set data_ramp  [spice::ramp $data_slew]
@@ -568,7 +561,7 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
     set clock [dict get $row clock]
     set data  [dict get $row data]
     set output [net [cells::output $row] {}]
-    set timing [constraint_timing $context $data_slew $clock_slew]
+    set timing [constraint_timing $data_slew $clock_slew]
     dict with timing {}
 
     if {abs($offset) > $reach} {
@@ -618,7 +611,6 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
 
 # Relaxed CLK to Q delay and slew for each clock slew and stored level.
 proc measure::relaxed_point {context j value} {
-    variable slew_low
     set clock_slew [lindex [dict get $context constraint_slews] $j]
     set data_slew  [dict get $context data_slew]
     lassign [constraint_run $context relaxed $value $data_slew $clock_slew 0 {}] text required t2
