@@ -17,7 +17,15 @@ CDL     := $(CELLS:%=build/cdl/%.cdl)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all template cdl layout views cells lib block study signoff klvs unit pending test clean
+CORNERS   := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+JOBS      ?= 2
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := $(CORNERS:%=build/lib/clockcells_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+CHAR      := $(wildcard char/*.tcl) char/cells.table signoff/clockcells.limits.toml
+
+.PHONY: all template cdl layout views cells extract lib liberty verilog block study signoff \
+        klvs unit pending test clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -71,10 +79,35 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*_layout.tcl layout/rowcell.tcl tem
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/layout/$*/magic.out; exit 1; }
 
 # ============================================================================
+# Extraction, Liberty and Verilog
+# ============================================================================
+
+# signoff extract writes its logs to a folder of its own, because the default
+# one is signoff run's and is emptied first.
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(wildcard cdl/*.cdl) $(CONFIG)
+	@$(STAGE) extract signoff extract $(CONFIG) --out build/extract
+
+# Each corner is one characteriser run, so make -j runs corners side by side.
+lib: extract
+	@$(STAGE) lib $(MAKE) --no-print-directory liberty
+
+liberty: $(LIBS)
+
+build/lib/clockcells_%.lib: $(EXTRACTED) $(CHAR) $(wildcard lef/*.lef)
+	tclsh char/characterise.tcl -corners $* -jobs $(JOBS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/clockcells_typ_1p20V_25C.lib char/write_verilog.tcl char/liberty.tcl
+	tclsh char/write_verilog.tcl -lib $< -out build/verilog -cells $*
+
+# ============================================================================
 # Sign-off and acceptance
 # ============================================================================
 
-signoff: cells
+signoff: cells lib verilog
 	@$(STAGE) signoff signoff run $(CONFIG)
 
 klvs: cells
@@ -93,7 +126,7 @@ pending:
 # ============================================================================
 
 # These stages stop with an error until they exist, and stand in signoff/pending.
-lib block study:
+block study:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
