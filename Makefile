@@ -83,10 +83,11 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*_layout.tcl layout/rowcell.tcl tem
 # ============================================================================
 
 # signoff extract writes its logs to a folder of its own, because the default
-# one is signoff run's and is emptied first.
+# one is signoff run's and is emptied first. The configuration is left out of
+# the prerequisites, so that editing it does not start a new characterisation.
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(wildcard cdl/*.cdl) $(CONFIG)
+$(EXTRACTED) &: $(GDS) $(wildcard cdl/*.cdl)
 	@$(STAGE) extract signoff extract $(CONFIG) --out build/extract
 
 # Each corner is one characteriser run, so make -j runs corners side by side.
