@@ -441,14 +441,32 @@ proc liberty::complex {group name} {
     error "no attribute $name"
 }
 
-# A table group as {index_1 index_2 rows}, numbers as lists.
-proc liberty::read_table {group} {
-    set index_1 [split_numbers [lindex [complex $group index_1] 0]]
-    if {[catch {complex $group index_2} index_2]} {
-        set index_2 {}
-    } else {
-        set index_2 [split_numbers [lindex $index_2 0]]
+# A table group as {index_1 index_2 rows}, numbers as lists. An index that
+# the table leaves out is taken from its template in the library, if given.
+proc liberty::read_table {group {library {}}} {
+    set template {}
+    if {$library ne ""} {
+        foreach type {lu_table_template power_lut_template} {
+            foreach item [groups $library $type] {
+                if {[lindex $item 2 0] eq [lindex $group 2 0]} {
+                    set template $item
+                }
+            }
+        }
     }
+    set indices {}
+    foreach name {index_1 index_2} {
+        if {![catch {complex $group $name} index]} {
+            lappend indices [split_numbers [lindex $index 0]]
+        } elseif {$template ne "" && ![catch {complex $template $name} index]} {
+            lappend indices [split_numbers [lindex $index 0]]
+        } elseif {$name eq "index_1"} {
+            error "table [lindex $group 1] has no index_1"
+        } else {
+            lappend indices {}
+        }
+    }
+    lassign $indices index_1 index_2
     set rows {}
     foreach text [complex $group values] {
         lappend rows [split_numbers $text]

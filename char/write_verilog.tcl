@@ -33,7 +33,7 @@ proc fail {message} {
 # constraints at the least data and clock slew, widths at the least slew.
 # Values are copied as Liberty prints them, so that each lies in its table.
 proc first_value {group name} {
-    lassign [liberty::read_table [liberty::group_named $group $name]] index_1 index_2 rows
+    lassign [liberty::read_table [liberty::group_named $group $name] $::library] index_1 index_2 rows
     return [list [lindex $rows 0 0] [lindex $index_1 0] [lindex $index_2 0]]
 }
 
@@ -49,7 +49,7 @@ proc liberty::group_named {group type} {
 # Modules
 # ============================================================================
 
-proc flop_module {cell group lib_name} {
+proc flop_module {cell group} {
     set ff [liberty::group_named $group ff]
     set clock [string trim [liberty::attr $ff clocked_on] \"]
     set data  [string trim [liberty::attr $ff next_state] \"]
@@ -170,15 +170,15 @@ foreach cell $cells {
     if {[catch {liberty::group $library cell $cell} group]} {
         fail "${-lib} has no cell $cell"
     }
-    set generator [catch {
+    set failed [catch {
         if {[llength [liberty::groups $group ff]] > 0} {
-            set body [flop_module $cell $group $lib_name]
+            set body [flop_module $cell $group]
         } else {
             set body [gate_module $cell $group]
         }
     } message]
-    if {$generator} {
-        fail $message
+    if {$failed} {
+        fail "$cell: $message"
     }
     set rule "// [string repeat - 76]"
     set text "$rule\n// $cell.v    behavioural model of $cell\n$rule\n"

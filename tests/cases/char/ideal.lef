@@ -1,3 +1,4 @@
+# ideal.lef    sizes of the ideal test cells
 VERSION 5.7 ;
 MACRO rcbuf
   SIZE 0.48 BY 3.78 ;
