@@ -76,7 +76,7 @@ library (clockcells_fast_1p32V_m40C) {
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
-      value : 1.95379e+07;
+      value : 1.95378e+07;
       when : "CLK&D&IQ";
     }
     leakage_power () {
@@ -84,7 +84,7 @@ library (clockcells_fast_1p32V_m40C) {
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 1.15286e+07;
+      value : 1.15285e+07;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
@@ -111,44 +111,44 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0329867, 0.0376867, 0.0513567, 0.0866467, 0.207487", \
-            "0.0409133, 0.0455733, 0.0591933, 0.0945833, 0.215543", \
-            "0.05601, 0.0607, 0.07435, 0.11043, 0.23081", \
-            "0.07161, 0.07544, 0.09039, 0.1286, 0.24682", \
-            "0.07105, 0.07516, 0.08859, 0.13402, 0.25443" \
+            "0.0330067, 0.0377667, 0.0514667, 0.0867267, 0.207567", \
+            "0.0407033, 0.0454233, 0.0590733, 0.0944133, 0.215343", \
+            "0.05532, 0.06008, 0.07382, 0.10915, 0.23016", \
+            "0.07127, 0.07427, 0.09054, 0.12801, 0.24688", \
+            "0.06958, 0.07335, 0.08581, 0.13326, 0.2538" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01116, 0.01589, 0.03264, 0.08222, 0.25749", \
-            "0.01125, 0.01597, 0.03276, 0.08226, 0.2575", \
-            "0.01314, 0.01753, 0.03356, 0.08237, 0.25752", \
-            "0.0186, 0.02264, 0.03642, 0.08379, 0.25799", \
-            "0.02996, 0.03496, 0.04776, 0.08671, 0.25919" \
+            "0.01098, 0.01571, 0.03234, 0.0818, 0.25704", \
+            "0.01105, 0.01577, 0.03244, 0.08182, 0.25705", \
+            "0.01292, 0.01724, 0.03325, 0.08193, 0.25706", \
+            "0.01792, 0.02224, 0.03591, 0.08324, 0.25748", \
+            "0.02858, 0.03389, 0.04735, 0.08607, 0.25853" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0594067, 0.0638167, 0.0760467, 0.106497, 0.209467", \
-            "0.0667067, 0.0711167, 0.0833267, 0.113777, 0.216767", \
-            "0.0757967, 0.0802567, 0.0925267, 0.122937, 0.225867", \
-            "0.0832267, 0.0876167, 0.0998367, 0.130177, 0.233167", \
-            "0.0902567, 0.0947367, 0.107057, 0.137467, 0.240367" \
+            "0.0574267, 0.0618467, 0.0740267, 0.104407, 0.207367", \
+            "0.0646167, 0.0690467, 0.0812267, 0.111617, 0.214467", \
+            "0.0731467, 0.0776267, 0.0898867, 0.120247, 0.223067", \
+            "0.0793467, 0.0837567, 0.0959367, 0.126217, 0.229167", \
+            "0.0842667, 0.0887567, 0.101047, 0.131367, 0.234267" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01125, 0.01502, 0.0284, 0.0681, 0.2101", \
-            "0.01125, 0.01507, 0.02843, 0.06811, 0.2102", \
-            "0.01146, 0.0152, 0.02853, 0.06817, 0.2101", \
-            "0.01131, 0.01512, 0.0284, 0.06805, 0.2102", \
-            "0.01202, 0.01576, 0.02879, 0.0682, 0.21" \
+            "0.01079, 0.0146, 0.02794, 0.06758, 0.2096", \
+            "0.01095, 0.01473, 0.02796, 0.0676, 0.2095", \
+            "0.01108, 0.01486, 0.02804, 0.06762, 0.2095", \
+            "0.01088, 0.01462, 0.02793, 0.06754, 0.2097", \
+            "0.01149, 0.01523, 0.0283, 0.0677, 0.2096" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00444413, 0.00465013, 0.00501453, 0.00524146, 0.00541914", \
-            "0.0041376, 0.00429002, 0.00460316, 0.00489438, 0.00504919", \
-            "0.00389718, 0.00397588, 0.00419262, 0.00456652, 0.00471208", \
-            "0.00397486, 0.00389748, 0.0040119, 0.00440162, 0.0044837", \
-            "0.00465062, 0.00439374, 0.00415689, 0.00446246, 0.004735" \
+            "0.00454084, 0.00471671, 0.00503906, 0.00524739, 0.00540873", \
+            "0.00437052, 0.0045017, 0.00477647, 0.00503507, 0.00517761", \
+            "0.00426782, 0.00432792, 0.00451244, 0.00476905, 0.00496371", \
+            "0.0044931, 0.00437303, 0.00451759, 0.00481949, 0.0049308", \
+            "0.00527511, 0.0049447, 0.0047197, 0.00503074, 0.00523717" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00929917, 0.0094771, 0.0097956, 0.0101211, 0.0103347", \
-            "0.00868706, 0.0088371, 0.00912525, 0.00941292, 0.0096934", \
-            "0.0083044, 0.00845216, 0.00874463, 0.00900185, 0.00923706", \
-            "0.00918835, 0.0093412, 0.0096463, 0.00989783, 0.0100205", \
-            "0.0131708, 0.013293, 0.0135622, 0.0138598, 0.0140731" \
+            "0.00948003, 0.00963304, 0.00991313, 0.0101998, 0.0103913", \
+            "0.00897665, 0.00910754, 0.00936007, 0.00961938, 0.00986927", \
+            "0.00875371, 0.0088831, 0.00914463, 0.00937662, 0.00958814", \
+            "0.00973439, 0.00987059, 0.0101433, 0.0103693, 0.010487", \
+            "0.0138949, 0.0140041, 0.0142459, 0.0145121, 0.0147054" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00820341;
-      rise_capacitance : 0.00820341;
-      fall_capacitance : 0.00816371;
+      capacitance : 0.00667233;
+      rise_capacitance : 0.00667233;
+      fall_capacitance : 0.00666211;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.03125, 0.0658813, 0.0709532" \
+            "0.0328125, 0.065239, 0.0645465" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.040625, 0.0749817, 0.193425" \
+            "0.0398438, 0.0718338, 0.182467" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00549086, 0.00438985, 0.0037621, 0.00535348, 0.0128688" \
+            "0.00474666, 0.00407594, 0.00395794, 0.00550643, 0.0148723" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0145413, 0.0141589, 0.0142324, 0.0154562, 0.0191984" \
+            "0.0123925, 0.0121434, 0.0123373, 0.0137011, 0.0176182" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00250995;
-      rise_capacitance : 0.00241303;
-      fall_capacitance : 0.00250995;
+      capacitance : 0.00241524;
+      rise_capacitance : 0.00233134;
+      fall_capacitance : 0.00241524;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.00234375, -0.00703125, 0.00820313", \
-            "0.0205078, 0.00800781, 0.0169922", \
-            "0.0533203, 0.0310547, 0.0173828" \
+            "0.0132812, -0.00117187, 0.0189453", \
+            "0.0265625, 0.0144531, 0.0257812", \
+            "0.0650391, 0.0382813, 0.0214844" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0414063, 0.0634766, 0.122656", \
-            "0.0605469, 0.0792969, 0.134961", \
-            "0.10957, 0.117969, 0.171094" \
+            "0.0421875, 0.0642578, 0.125391", \
+            "0.0617188, 0.0806641, 0.139063", \
+            "0.111719, 0.119922, 0.175977" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0148438, 0.0314453, 0.0371094", \
-            "0.00878906, 0.0261719, 0.0248047", \
-            "0.0347656, 0.0730469, 0.0361328" \
+            "0.0125, 0.0275391, 0.0289062", \
+            "0.00820312, 0.0242187, 0.0189453", \
+            "0.0417969, 0.0783203, 0.0361328" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0257812, -0.0466797, -0.0298828", \
-            "-0.0421875, -0.0580078, -0.0417969", \
-            "-0.0728516, -0.0832031, -0.0822266" \
+            "-0.0273438, -0.0486328, -0.0365234", \
+            "-0.0445313, -0.0611328, -0.0521484", \
+            "-0.0771484, -0.0884766, -0.0923828" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00147942, 0.00133471, 0.00135029, 0.00183655, 0.00360807" \
+            "0.00183716, 0.0016974, 0.00171695, 0.00220169, 0.00396765" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00780738, 0.00765263, 0.00756733, 0.0079453, 0.00949661" \
+            "0.00770221, 0.00754085, 0.00745182, 0.00780301, 0.009309" \
           );
         }
       }

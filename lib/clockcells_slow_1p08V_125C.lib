@@ -66,13 +66,13 @@ library (clockcells_slow_1p08V_125C) {
     area : 21.7728;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 768504;
+    cell_leakage_power : 768519;
     leakage_power () {
-      value : 7546.08;
+      value : 7577.42;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 7751.93;
+      value : 7783.27;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
@@ -80,19 +80,19 @@ library (clockcells_slow_1p08V_125C) {
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 1038.53;
+      value : 1038.61;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 7546.09;
+      value : 7577.43;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 7751.94;
+      value : 7783.27;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
-      value : 1038.53;
+      value : 1038.61;
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
@@ -111,44 +111,44 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0732067, 0.0842167, 0.117197, 0.204487, 0.505287", \
-            "0.0824933, 0.0934933, 0.126503, 0.213903, 0.514823", \
-            "0.1045, 0.11539, 0.14827, 0.23591, 0.53708", \
-            "0.14778, 0.15996, 0.19248, 0.28132, 0.58154", \
-            "0.20675, 0.22243, 0.25596, 0.34667, 0.64733" \
+            "0.0750367, 0.0862367, 0.119347, 0.206557, 0.507337", \
+            "0.0840533, 0.0952333, 0.128373, 0.215703, 0.516583", \
+            "0.1055, 0.11658, 0.14957, 0.2371, 0.53821", \
+            "0.14779, 0.16019, 0.19291, 0.28233, 0.58177", \
+            "0.20645, 0.2221, 0.25587, 0.34739, 0.64872" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02569, 0.03722, 0.07873, 0.20015, 0.62734", \
-            "0.02581, 0.03738, 0.07885, 0.20023, 0.6274", \
-            "0.02613, 0.03765, 0.07902, 0.20034, 0.6275", \
-            "0.02994, 0.04055, 0.08026, 0.20048, 0.62758", \
-            "0.04428, 0.05212, 0.08679, 0.20353, 0.62823" \
+            "0.02554, 0.03699, 0.07813, 0.19924, 0.6264", \
+            "0.0257, 0.03715, 0.07825, 0.19931, 0.62646", \
+            "0.02598, 0.03742, 0.0784, 0.1994, 0.62653", \
+            "0.02965, 0.04025, 0.07965, 0.19953, 0.62657", \
+            "0.04324, 0.05149, 0.08605, 0.20241, 0.62715" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.138387, 0.149097, 0.179097, 0.254077, 0.512267", \
-            "0.149917, 0.160557, 0.190557, 0.265887, 0.523967", \
-            "0.171837, 0.182477, 0.212447, 0.288177, 0.546167", \
-            "0.207477, 0.218157, 0.248307, 0.324107, 0.581967", \
-            "0.249227, 0.259877, 0.289827, 0.365567, 0.623767" \
+            "0.135367, 0.146117, 0.176047, 0.250687, 0.508767", \
+            "0.147037, 0.157727, 0.187697, 0.262777, 0.520667", \
+            "0.168887, 0.179607, 0.209607, 0.285227, 0.543167", \
+            "0.203187, 0.213987, 0.244237, 0.319967, 0.577667", \
+            "0.241057, 0.251797, 0.281737, 0.357367, 0.615467" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02678, 0.03602, 0.06871, 0.16545, 0.5095", \
-            "0.02684, 0.03611, 0.06876, 0.16546, 0.5095", \
-            "0.02698, 0.03622, 0.06882, 0.16548, 0.5096", \
-            "0.02729, 0.03644, 0.06893, 0.16551, 0.5096", \
-            "0.02745, 0.03662, 0.06899, 0.1656, 0.5099" \
+            "0.02584, 0.03507, 0.06753, 0.16405, 0.5081", \
+            "0.02595, 0.03517, 0.06758, 0.16408, 0.5081", \
+            "0.02614, 0.03534, 0.06768, 0.1641, 0.5081", \
+            "0.02658, 0.03564, 0.06784, 0.16415, 0.5081", \
+            "0.02659, 0.03567, 0.06784, 0.1642, 0.5085" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00316853, 0.00330851, 0.00352464, 0.00363798, 0.00373703", \
-            "0.00305195, 0.0031784, 0.00338146, 0.00351377, 0.0035655", \
-            "0.00285924, 0.00296163, 0.00314498, 0.00330009, 0.00338653", \
-            "0.00264782, 0.00274453, 0.00287908, 0.00309322, 0.00319009", \
-            "0.0025407, 0.00260939, 0.00269718, 0.00291499, 0.00308236" \
+            "0.00317251, 0.00329177, 0.00348517, 0.00359287, 0.00368378", \
+            "0.00310754, 0.00321631, 0.00339586, 0.0035149, 0.00356538", \
+            "0.00300063, 0.00309096, 0.00324761, 0.00338088, 0.00345975", \
+            "0.00286574, 0.0029484, 0.00306172, 0.00326752, 0.00332946", \
+            "0.00283964, 0.00289001, 0.00295558, 0.00316107, 0.0033215" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00646098, 0.00658745, 0.0068014, 0.00700549, 0.00716807", \
-            "0.00620686, 0.00632328, 0.00652559, 0.00670224, 0.00687662", \
-            "0.00579759, 0.00591006, 0.00610193, 0.00626455, 0.00643983", \
-            "0.00548304, 0.00559056, 0.00578262, 0.00594285, 0.00606694", \
-            "0.00552204, 0.00562753, 0.00581676, 0.00598221, 0.00611441" \
+            "0.00658892, 0.00669851, 0.00688779, 0.00706904, 0.00721484", \
+            "0.00638717, 0.00648775, 0.00666701, 0.00682798, 0.00698494", \
+            "0.00604869, 0.006146, 0.00631742, 0.00646975, 0.00662824", \
+            "0.00583464, 0.00592828, 0.00610074, 0.00625045, 0.00636795", \
+            "0.00594259, 0.00603562, 0.00620628, 0.00635833, 0.00648145" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0076539;
-      rise_capacitance : 0.00764361;
-      fall_capacitance : 0.0076539;
+      capacitance : 0.00615568;
+      rise_capacitance : 0.00614261;
+      fall_capacitance : 0.00615568;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0703125, 0.11842, 0.259716" \
+            "0.0789063, 0.119678, 0.259332" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.101562, 0.143945, 0.338372" \
+            "0.1, 0.143164, 0.319851" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00352078, 0.00329002, 0.00273756, 0.00242609, 0.00267625" \
+            "0.00305608, 0.00291371, 0.00260307, 0.00253329, 0.0028891" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00965838, 0.0093573, 0.00910379, 0.00897609, 0.00919356" \
+            "0.00813532, 0.00791838, 0.00773983, 0.00767515, 0.00795824" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00225244;
-      rise_capacitance : 0.00224195;
-      fall_capacitance : 0.00225244;
+      capacitance : 0.0021705;
+      rise_capacitance : 0.00215902;
+      fall_capacitance : 0.0021705;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0125, -0.0150391, -0.0423828", \
-            "0.0429687, 0.0169922, -0.0166016", \
-            "0.137891, 0.111133, 0.0453125" \
+            "0.0484375, 0.0589844, -0.0113281", \
+            "0.0773438, 0.0886719, 0.00878906", \
+            "0.157227, 0.132617, 0.0662109" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0992188, 0.120703, 0.252734", \
-            "0.125391, 0.147461, 0.275195", \
-            "0.242578, 0.256055, 0.358984" \
+            "0.101562, 0.122656, 0.254688", \
+            "0.128125, 0.150195, 0.278516", \
+            "0.247656, 0.260352, 0.365625" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.034375, 0.0667969, 0.139258", \
-            "0.0119141, 0.0449219, 0.114258", \
-            "-0.00664062, 0.0298828, 0.103906" \
+            "0.0289063, 0.0607422, 0.124609", \
+            "0.00878906, 0.040625, 0.101367", \
+            "0.00136719, 0.0357422, 0.102734" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0625, -0.0912109, -0.192773", \
-            "-0.0896484, -0.117383, -0.2125", \
-            "-0.178711, -0.199609, -0.275781" \
+            "-0.0664062, -0.0947266, -0.197852", \
+            "-0.0931641, -0.121094, -0.219336", \
+            "-0.185547, -0.207422, -0.287109" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00122383, 0.00114918, 0.0010665, 0.00102534, 0.00113801" \
+            "0.00145213, 0.00137861, 0.00129981, 0.00126147, 0.00137402" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00516215, 0.00507559, 0.00497733, 0.00490195, 0.00488972" \
+            "0.0050784, 0.00498484, 0.00488392, 0.00480832, 0.00479696" \
           );
         }
       }

@@ -66,13 +66,13 @@ library (clockcells_typ_1p20V_25C) {
     area : 21.7728;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 3.48924e+06;
+    cell_leakage_power : 3.48925e+06;
     leakage_power () {
-      value : 497456;
+      value : 497465;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 497450;
+      value : 497462;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
@@ -84,11 +84,11 @@ library (clockcells_typ_1p20V_25C) {
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497458;
+      value : 497462;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497447;
+      value : 497455;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
@@ -111,44 +111,44 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0469867, 0.0540467, 0.0751467, 0.130737, 0.322027", \
-            "0.0556833, 0.0627133, 0.0837833, 0.139483, 0.330913", \
-            "0.07585, 0.08278, 0.10366, 0.15951, 0.35115", \
-            "0.1048, 0.11281, 0.13381, 0.19235, 0.38138", \
-            "0.13525, 0.14522, 0.16739, 0.22763, 0.4199" \
+            "0.0474167, 0.0545567, 0.0756767, 0.131227, 0.322507", \
+            "0.0559333, 0.0630533, 0.0841533, 0.139793, 0.331173", \
+            "0.07579, 0.08279, 0.10365, 0.15939, 0.35096", \
+            "0.10461, 0.11197, 0.13351, 0.19215, 0.38095", \
+            "0.13531, 0.14359, 0.16649, 0.22705, 0.41959" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01634, 0.02374, 0.05039, 0.12849, 0.40339", \
-            "0.0165, 0.02389, 0.0505, 0.12854, 0.40343", \
-            "0.01717, 0.02437, 0.05066, 0.12861, 0.40348", \
-            "0.02253, 0.02856, 0.05305, 0.12943, 0.40351", \
-            "0.03582, 0.0412, 0.06064, 0.13176, 0.4049" \
+            "0.01616, 0.02349, 0.04995, 0.12787, 0.40276", \
+            "0.0163, 0.02364, 0.05005, 0.12792, 0.40279", \
+            "0.01695, 0.0241, 0.05021, 0.12797, 0.40283", \
+            "0.02205, 0.02826, 0.05253, 0.12876, 0.40283", \
+            "0.0343, 0.04033, 0.05995, 0.1309, 0.4041" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0882167, 0.0948267, 0.113207, 0.158847, 0.313267", \
-            "0.0980567, 0.104667, 0.123007, 0.168587, 0.322967", \
-            "0.114887, 0.121497, 0.139817, 0.185387, 0.339867", \
-            "0.134287, 0.140927, 0.159317, 0.204967, 0.358967", \
-            "0.155477, 0.162107, 0.180447, 0.225967, 0.380167" \
+            "0.0859867, 0.0926167, 0.110937, 0.156467, 0.310767", \
+            "0.0959367, 0.102577, 0.120877, 0.166357, 0.320667", \
+            "0.112397, 0.119057, 0.137377, 0.182857, 0.337267", \
+            "0.130497, 0.137197, 0.155587, 0.201157, 0.355067", \
+            "0.148007, 0.154677, 0.172977, 0.218467, 0.372567" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01673, 0.02233, 0.04195, 0.10002, 0.3073", \
-            "0.01679, 0.02239, 0.04202, 0.10004, 0.3073", \
-            "0.01692, 0.02247, 0.04205, 0.10005, 0.3073", \
-            "0.01702, 0.0226, 0.04214, 0.10025, 0.3074", \
-            "0.01722, 0.02277, 0.04217, 0.1, 0.3074" \
+            "0.01611, 0.02176, 0.04124, 0.09916, 0.3065", \
+            "0.01621, 0.02183, 0.0413, 0.09918, 0.3065", \
+            "0.01639, 0.02194, 0.04137, 0.09921, 0.3065", \
+            "0.01645, 0.02201, 0.04141, 0.09942, 0.3065", \
+            "0.01652, 0.02206, 0.0414, 0.0992, 0.3066" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00380352, 0.00397862, 0.00426581, 0.00443168, 0.00456759", \
-            "0.00360141, 0.00374792, 0.00400349, 0.00420796, 0.00430582", \
-            "0.00332691, 0.00343393, 0.0036531, 0.00389565, 0.00405019", \
-            "0.00312544, 0.00320057, 0.00334425, 0.00368838, 0.00377272", \
-            "0.00322282, 0.00321439, 0.0032466, 0.00353517, 0.00380274" \
+            "0.00382656, 0.00397667, 0.00422891, 0.00438243, 0.00450672", \
+            "0.00371576, 0.00384237, 0.00406578, 0.00424976, 0.00433977", \
+            "0.0035616, 0.00365034, 0.00383676, 0.00405107, 0.00418838", \
+            "0.003469, 0.00350447, 0.00363872, 0.00395344, 0.00401195", \
+            "0.00367777, 0.00360737, 0.00362866, 0.00389422, 0.00413686" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00782493, 0.00798336, 0.00825464, 0.00851681, 0.00870467", \
-            "0.00741433, 0.00755593, 0.00780755, 0.0080316, 0.0082399", \
-            "0.00684524, 0.00697909, 0.00722067, 0.00742981, 0.00764158", \
-            "0.00673958, 0.00687427, 0.00712338, 0.00732041, 0.00744122", \
-            "0.00750992, 0.00763479, 0.00786765, 0.00808746, 0.00824331" \
+            "0.00796223, 0.00809995, 0.00833945, 0.00857158, 0.00873806", \
+            "0.00762548, 0.00774752, 0.00796966, 0.00817254, 0.00836127", \
+            "0.00718445, 0.00730097, 0.00751726, 0.00770813, 0.00789913", \
+            "0.00717018, 0.00728806, 0.00751018, 0.00769043, 0.00780669", \
+            "0.0080217, 0.00813356, 0.00834337, 0.00854122, 0.00868403" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00789902;
-      rise_capacitance : 0.00787342;
-      fall_capacitance : 0.00789902;
+      capacitance : 0.00639957;
+      rise_capacitance : 0.00637655;
+      fall_capacitance : 0.00639957;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0453125, 0.0903946, 0.152836" \
+            "0.0492187, 0.0907845, 0.154081" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0648438, 0.105603, 0.237989" \
+            "0.0632812, 0.10524, 0.222523" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00437606, 0.00382812, 0.00302775, 0.00309855, 0.00433861" \
+            "0.00379818, 0.00343286, 0.0030339, 0.00330521, 0.00464116" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0119162, 0.0115377, 0.0113062, 0.0114329, 0.0124587" \
+            "0.0100881, 0.00982174, 0.00967321, 0.00988195, 0.0110118" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00233702;
-      rise_capacitance : 0.0023225;
-      fall_capacitance : 0.00233702;
+      capacitance : 0.00229387;
+      rise_capacitance : 0.00224004;
+      fall_capacitance : 0.00229387;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.00546875, -0.0126953, -0.0173828", \
-            "0.03125, 0.0111328, 0.00117187", \
-            "0.0914063, 0.06875, 0.0320313" \
+            "0.0289063, 0.0267578, 0.000195313", \
+            "0.0417969, 0.0488281, 0.0154297", \
+            "0.105078, 0.0810547, 0.0398438" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0640625, 0.0865234, 0.181445", \
-            "0.0871094, 0.10957, 0.199414", \
-            "0.166797, 0.175977, 0.25332" \
+            "0.0648438, 0.0876953, 0.183789", \
+            "0.0888672, 0.111523, 0.203125", \
+            "0.170508, 0.179688, 0.25957" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0210938, 0.0482422, 0.0822266", \
-            "0.00742187, 0.0339844, 0.0628906", \
-            "0.00664062, 0.04375, 0.0681641" \
+            "0.0179687, 0.0433594, 0.0714844", \
+            "0.00605469, 0.0310547, 0.0542969", \
+            "0.0144531, 0.0486328, 0.0699219" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.040625, -0.0667969, -0.120508", \
-            "-0.0632813, -0.0863281, -0.134961", \
-            "-0.116992, -0.132813, -0.174805" \
+            "-0.0429688, -0.0693359, -0.125586", \
+            "-0.0660156, -0.0900391, -0.142969", \
+            "-0.123047, -0.140039, -0.187695" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00136131, 0.00124639, 0.00115631, 0.00120682, 0.00164894" \
+            "0.00164917, 0.00153712, 0.00145181, 0.00150395, 0.00194415" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00639285, 0.00626829, 0.00615125, 0.00612126, 0.00634558" \
+            "0.00629589, 0.00616321, 0.00604356, 0.00601301, 0.00629878" \
           );
         }
       }

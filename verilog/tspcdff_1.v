@@ -21,11 +21,11 @@ module tspcdff_1 (CLK, D, Q);
     buf (Q, stored);
 
     specify
-        (posedge CLK => (Q : D)) = (0.0469867, 0.0882167);
-        $setuphold (posedge CLK, posedge D, 0.00546875, 0.0210938);
-        $setuphold (posedge CLK, negedge D, 0.0640625, -0.040625);
-        $width (posedge CLK, 0.0453125);
-        $width (negedge CLK, 0.0648438);
+        (posedge CLK => (Q : D)) = (0.0474167, 0.0859867);
+        $setuphold (posedge CLK, posedge D, 0.0289063, 0.0179687);
+        $setuphold (posedge CLK, negedge D, 0.0648438, -0.0429688);
+        $width (posedge CLK, 0.0492187);
+        $width (negedge CLK, 0.0632812);
     endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ The cells built so far are listed below. The rest of the library (tspckdff_1, th
 |---|---|---|---|---|
 | tspcdff_1 | conventional TSPC D flip-flop, rising edge | CLK D Q | 5.76 | 21.77 |
 
-tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock, and it has no Liberty view yet.
+tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
 
 ## 2 Views
 
@@ -22,6 +22,9 @@ Each cell has the views below. Committed views are rebuilt by `make` and held eq
 | CDL | exported by xschem to `build/cdl/` | `cdl/CELL.cdl` |
 | layout | `cells/CELL/CELL_layout.tcl` on `layout/rowcell.tcl` (Magic), to `build/mag/` and `build/gds/` | generator only |
 | LEF | written by Magic to `build/lef/` | `lef/CELL.lef` |
+| extracted netlist | `signoff extract` to `build/extracted/` | no |
+| Liberty | `char/characterise.tcl` on the extracted netlist, one library a corner, to `build/lib/` | `lib/clockcells_CORNER.lib` |
+| Verilog | `char/write_verilog.tcl` from the typical Liberty, to `build/verilog/` | `verilog/CELL.v` |
 | row template | `template/measure.tcl` reads the kit's LEF and GDS | `template/sg13g2_row.tcl` |
 
 ## 3 Tools
@@ -32,10 +35,11 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit under `$PDK_R
 |---|---|
 | xschem | schematics and CDL export |
 | Magic 8.3 | layout generators, GDS and LEF |
-| ngspice | benches |
+| ngspice | benches and characterisation |
 | KLayout | the kit's DRC and LVS decks |
 | tclsh 8.6 with tcltest | template measurement, scripts and tests |
-| GNU make | the build |
+| GNU make 4.3 or later | the build |
+| Icarus Verilog (iverilog, vvp) | tests of the Verilog writer |
 | signoff | the library's sign-off |
 
 `signoff` is the sign-off command installed on the machine. It is configured in `signoff/clockcells.toml`, which includes the specification's locked limits in `signoff/clockcells.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
@@ -54,4 +58,36 @@ make
 make test
 ```
 
-Everything is written under `build/`.
+Everything is written under `build/`. One stage can be made alone with `make cells`, `make extract`, `make lib` or `make verilog`. `make lib` characterises the corners one after another with two ngspice runs at a time, and `make -j3 lib` runs the three corners side by side (`JOBS=N` sets the runs a corner). After a change to a cell, the committed Liberty and Verilog files are refreshed from `build/lib/` and `build/verilog/`, because `signoff run` holds them equal to the rebuilt ones.
+
+## 5 Characterisation
+
+The characteriser runs ngspice on the netlist that `signoff extract` writes, with the kit's corner models, at the three corners of the specification. Its conventions are those of the kit's Liberty files, so that both libraries can be mixed in one timing run. They are given below.
+
+| Convention | Value |
+|---|---|
+| units | 1 ns, 1 pF, 1 V, 1 uA, 1 pW |
+| delay threshold | 50% of the swing |
+| slew thresholds | 20% and 80% |
+| input driver | straight ramp, full swing in slew / 0.6 |
+| delay, slew and energy tables | 5 input slews (10 ps to 500 ps) by 5 loads (1 fF to 100 fF) |
+| setup, hold | 3 data slews by 3 clock slews, bisection of 10 steps |
+| pulse widths | 3 clock slews, bisection of 10 steps |
+
+A setup, hold or pulse-width boundary is the last time at which Q is correct and CLK to Q is no more than 10% above its value with relaxed data. The first point of a table is searched over 400 ps on each side and every later point over 100 ps around its neighbour's result. Where a boundary lies outside that window, the point is searched again over 400 ps. Pin capacitance is the charge drawn through the pin over a ramp divided by the swing, the largest over states and slews. Internal energy is the supply charge over a transition, less leakage and less the load's CV^2.
+
+Leakage is the static power of each input and stored state, found by an operating point with the inputs held. In tspcdff_1 a floating node settles near mid-rail in such a state, so the figure is the current that the cell draws once its clock has stopped for long enough, up to about 13 uA at the typical corner. A running clock keeps every node near a rail, so the clocked static current is lower. It is not given in the Liberty files.
+
+The figures of tspcdff_1 are given below, read from the committed Liberty files written by `make lib`. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| CLK to Q, rise (ps) | 47.4 | 75.0 | 33.0 |
+| CLK to Q, fall (ps) | 86.0 | 135.4 | 57.4 |
+| setup, D rising / falling (ps) | 28.9 / 64.8 | 48.4 / 101.6 | 13.3 / 42.2 |
+| hold, D rising / falling (ps) | 18.0 / -43.0 | 28.9 / -66.4 | 12.5 / -27.3 |
+| least CLK high / low pulse (ps) | 49.2 / 63.3 | 78.9 / 100.0 | 32.8 / 39.8 |
+| CLK / D capacitance (fF) | 6.40 / 2.29 | 6.16 / 2.17 | 6.67 / 2.42 |
+| mean leakage, stopped clock (uW) | 3.49 | 0.77 | 10.6 |
+
+The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18.6 ps and 1 fF in its typical Liberty file, and occupies 52.62 um2 against 21.77 um2.
