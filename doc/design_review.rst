@@ -35,7 +35,7 @@ The first review of the architecture reported the findings below, each as a sche
      - Characterisation with 14 bisection steps and full tables takes about 640 transients per flip-flop and corner, which puts CI at 64 to 78 minutes against 60.
      - high
      - 10 bisection steps, each later point searching 100 ps around its neighbour, time steps bounded only near measured edges, the block built beside characterisation, and the minutes of every stage printed by ``.ci/run``.
-     - Stage minutes printed by ``.ci/run`` from step 1. Characterisation timing on two cores is pending (step 2).
+     - Stage minutes printed by ``.ci/run``. In step 2 a clean-clone run on two cores took 4.23 minutes to characterise tspcdff_1 at three corners and 9.13 minutes in all (README, section 6). The budget is checked again when tspckdffr_1 lands.
    * - 5
      - The 10 nA hold sink is 0.83 times the real worst off-state current onto A and C (MP2 and MP4 at 0.84 um conduct 12 nA at ff, 125 C).
      - medium
@@ -55,7 +55,7 @@ The first review of the architecture reported the findings below, each as a sche
      - Verilog and the d_clk_swap fault planned before any Liberty exists, so the logic check cannot pass on a clean copy.
      - medium
      - Verilog and the function check come with each cell's Liberty. Until then the logic, liberty and arcs items of tspcdff_1 stand in the pending list. d_clk_swap and rx_inputs_swap come with their cell's Liberty.
-     - ``signoff run`` in CI at step 1, which ends SIGNOFF OPEN with exactly these items pending.
+     - Step 2 added Liberty and Verilog of tspcdff_1, and ``signoff run`` in CI passes its logic, liberty and arcs checks. The same items of every later cell stand in the pending list until its Liberty exists.
    * - 9
      - cml2cmosd_2 with two inverter paths of equal depth from one node gives Y and Y_N the same polarity, and the cross-coupled pair fights both drivers.
      - medium
@@ -154,8 +154,8 @@ The cases below were found while building the row template and tspcdff_1.
    * - 19
      - The glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. In the step 1 signoff run at ff it was 6.3% of VDD with the bench's 1 ns clock period and 8.6% with a 100 ns period, against the 10% limit. The glitch keeps growing with longer clock-low times.
      - medium
-     - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. A project row holds the glitch at a 100 ns period, the datasheet must state the longest clock-low interval, and tspcdff_1 is to be marked dont_use in Liberty.
-     - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, period 100 ns and two captures). The datasheet limit is pending (step 7).
+     - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. tspcdff_1 is specified for clock-low intervals of at most 100 ns, a project row holds the glitch there, the datasheet must state that interval, and its Liberty marks it dont_use. After the reroute of finding 11 the ff figures are 3.36% (1 ns period) and 4.20% (100 ns low).
+     - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, 100.5 ns period and two captures). The datasheet figure is pending (step 7).
    * - 20
      - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
      - low
@@ -166,3 +166,33 @@ The cases below were found while building the row template and tspcdff_1.
      - low
      - The template carries 1.75 um, measured at the sides, so abutted wells meet.
      - ``tests/template.test`` and signoff's abutment check.
+
+5 Findings of step 2
+====================
+
+The cases below were found while writing the characteriser and the Liberty files of tspcdff_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - Leakage of tspcdff_1 by operating point with the inputs held. A floating node (C while CLK is low, B while CLK and D are high) settles near mid-rail, so the output stages conduct. The states range from 250 pW to 13 uA at the typical corner, and the mean of 3.49 uW is about 6000 times that of sg13g2_dfrbp_1.
+     - medium
+     - None in the circuit, because the figure is the current that the cell really draws once its clock has stopped. The Liberty files give it as the stopped-clock static power, and the README states it. The datasheet must state it too.
+     - signoff's arcs check, three leakage states at each corner. The datasheet is pending (step 7).
+   * - 23
+     - The characteriser on the kit's sg13g2_dfrbp_1 gives a setup of 169 ps (D rising) and 149 ps (D falling) at 18.6 ps slews, where the kit's typical Liberty has 112 ps and 115 ps. Its CLK to Q agrees within 16%.
+     - low
+     - None. The characteriser's 10% push-out rule is stricter than the kit's, whose rule is not published, so its setup figures err on the safe side.
+     - ``tests/char_kit.test`` kit-dfrbp-2, a listed miss in ``tests/misses``.
+   * - 24
+     - At 500 ps data or clock slew the setup, hold or pulse-width boundary of tspcdff_1 lies more than 100 ps from its neighbour's (seven points at the slow corner), so a search over 100 ps each side finds no boundary.
+     - medium
+     - Such a point is searched again over 400 ps each side, and ``make lib`` prints a note for each one.
+     - ``tests/char_rules.test`` rules-search-1, and signoff's arcs check at one grid point of each table.

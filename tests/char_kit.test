@@ -61,4 +61,19 @@ test kit-dfrbp-1 {sg13g2_dfrbp_1, CLK to Q at 18.6 ps and 1 fF, against the kit'
     kit_comparison sg13g2_dfrbp_1 Q CLK rising_edge
 } -result {ok ok ok ok}
 
+# The kit's setup boundary may follow another push-out rule than the
+# characteriser's 10%, so this comparison can fail while the delays agree.
+test kit-dfrbp-2 {sg13g2_dfrbp_1, D setup and hold at 18.6 ps, against the kit's table} -body {
+    set ours [kit_library]
+    set result {}
+    foreach type {setup_rising hold_rising} {
+        foreach table {rise_constraint fall_constraint} {
+            set got  [timing_value $ours sg13g2_dfrbp_1 D CLK $type $table]
+            set want [timing_value $fixture sg13g2_dfrbp_1 D CLK $type $table]
+            lappend result [near "$type $table" $got $want [expr {max($tolerance * abs($want), 0.005)}]]
+        }
+    }
+    set result
+} -result {ok ok ok ok}
+
 cleanupTests

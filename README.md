@@ -91,3 +91,18 @@ The figures of tspcdff_1 are given below, read from the committed Liberty files 
 | mean leakage, stopped clock (uW) | 3.49 | 0.77 | 10.6 |
 
 The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18.6 ps and 1 fF in its typical Liberty file, and occupies 52.62 um2 against 21.77 um2.
+
+## 6 Build times
+
+The stage minutes of one `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 alone.
+
+| Stage | Minutes |
+|---|---|
+| package check | 0.00 |
+| cells (CDL, layout, LEF) | 0.01 |
+| extract | 0.02 |
+| lib (three corners, 468 to 518 ngspice runs each) | 4.23 |
+| signoff run | 3.29 |
+| KLayout LVS | 0.09 |
+| own tests | 1.49 |
+| total | 9.13 |
