@@ -99,7 +99,10 @@ liberty: $(LIBS)
 build/lib/clockcells_%.lib: $(EXTRACTED) $(CHAR) $(wildcard lef/*.lef)
 	tclsh char/characterise.tcl -corners $* -jobs $(JOBS)
 
-verilog: $(VERILOG)
+# The typical Liberty is made by the lib stage first, so that make -j never
+# starts a second characterisation of that corner for the Verilog.
+verilog: lib
+	@$(MAKE) --no-print-directory $(VERILOG)
 
 build/verilog/%.v: build/lib/clockcells_typ_1p20V_25C.lib char/write_verilog.tcl char/liberty.tcl
 	tclsh char/write_verilog.tcl -lib $< -out build/verilog -cells $*

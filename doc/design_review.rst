@@ -192,7 +192,7 @@ The cases below were found while writing the characteriser and the Liberty files
      - None. The characteriser's 10% push-out rule is stricter than the kit's, whose rule is not published, so its setup figures err on the safe side.
      - ``tests/char_kit.test`` kit-dfrbp-2, a listed miss in ``tests/misses``.
    * - 24
-     - At 500 ps data or clock slew the setup, hold or pulse-width boundary of tspcdff_1 lies more than 100 ps from its neighbour's (seven points at the slow corner), so a search over 100 ps each side finds no boundary.
+     - At 500 ps data or clock slew the setup, hold or pulse-width boundary of tspcdff_1 lies more than 100 ps from its neighbour's (six points at the slow corner and one each at the typical and fast corners in the clean-clone run of step 2), so a search over 100 ps each side finds no boundary.
      - medium
      - Such a point is searched again over 400 ps each side, and ``make lib`` prints a note for each one.
      - ``tests/char_rules.test`` rules-search-1, and signoff's arcs check at one grid point of each table.
