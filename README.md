@@ -94,15 +94,15 @@ The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18
 
 ## 6 Build times
 
-The stage minutes of one `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 alone.
+The stage minutes of the `.ci/run` of commit 7915d67 on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 alone.
 
 | Stage | Minutes |
 |---|---|
 | package check | 0.00 |
 | cells (CDL, layout, LEF) | 0.01 |
 | extract | 0.02 |
-| lib (three corners, 468 to 518 ngspice runs each) | 4.23 |
-| signoff run | 3.29 |
-| KLayout LVS | 0.09 |
-| own tests | 1.49 |
-| total | 9.13 |
+| lib (three corners, 468 to 518 ngspice runs each) | 3.98 |
+| signoff run | 3.20 |
+| KLayout LVS | 0.06 |
+| own tests | 1.08 |
+| total | 8.35 |
