@@ -17,12 +17,18 @@ CDL     := $(CELLS:%=build/cdl/%.cdl)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-CORNERS   := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+# Corners as the limits file names them
+LIMITS    := signoff/clockcells.limits.toml
+CORNERS   := $(shell awk '/^\[\[/ { corner = ($$0 ~ /^\[\[corner\]\]/) } \
+                 corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS))
+ifeq ($(strip $(CORNERS)),)
+$(error no [[corner]] names found in $(LIMITS))
+endif
 JOBS      ?= 2
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/clockcells_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
-CHAR      := $(wildcard char/*.tcl) char/cells.table signoff/clockcells.limits.toml
+CHAR      := $(wildcard char/*.tcl) char/cells.table $(LIMITS)
 
 .PHONY: all template cdl layout views cells extract lib liberty verilog block study signoff \
         klvs unit pending test clean

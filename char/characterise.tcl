@@ -74,6 +74,12 @@ proc fail {message} {
     exit 1
 }
 
+# Named outputs go before any input is read, so that a run that fails early
+# leaves no Liberty file. With no -corners they go once the corners are known.
+foreach name ${-corners} {
+    file delete [file join ${-out} ${-library}_$name.lib]
+}
+
 if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
@@ -83,11 +89,6 @@ if {[catch {open $models} channel]} {
 }
 set model_text [read $channel]
 close $channel
-
-# Outputs of this run go first, so that a failed run leaves no Liberty file.
-foreach name ${-corners} {
-    file delete [file join ${-out} ${-library}_$name.lib]
-}
 
 if {[catch {corners::read ${-limits}} all_corners]} {
     fail $all_corners
