@@ -1,10 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
 * tspcdff_1.sch    conventional TSPC D flip-flop, rising edge
+* ----------------------------------------------------------------------------
 * MN2 and MN3 (1.68 um each) are drawn as two series stacks of 0.84 um in
 * parallel, MN2A with MN3A and MN2B with MN3B, because the two fingers of
 * each stack share no middle node in the layout.
-* ----------------------------------------------------------------------------
 }
 G {}
 K {}
