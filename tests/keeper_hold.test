@@ -130,6 +130,44 @@ test hold-clock-1 {CLK stays high for 1 ms from 3 ns and low for 1 ms from 4 ns}
         [near $figures last_ps 8010 1]
 } -result {ok ok ok ok ok ok ok ok ok}
 
+test hold-deck-1 {each case has its own clock and data source} -body {
+    set found {}
+    foreach line [split [read_text $bench] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words end] eq "tspckdff_1"} {
+            lappend found [lrange $words 0 2]
+        }
+    }
+    set found
+} -result {{xhigh_one clk_high d_one} {xhigh_zero clk_high d_zero} {xhigh_raised clk_high d_raised} {xlow_one clk_low d_one} {xlow_zero clk_low d_raised}}
+
+# D at the edges before the stop, in the middle of the stop and at the three
+# edges after it
+proc data_reads {} {
+    global p1 p2 p3
+    set reads {}
+    foreach source {d_one d_zero d_raised} {
+        foreach label {e1 e2 stop p1 p2 p3} time [list 1e-9 3e-9 0.5e-3 $p1 $p2 $p3] {
+            lappend reads ".meas tran ${source}_$label find v($source) at=$time"
+        }
+    }
+    return $reads
+}
+
+test hold-data-1 {D captures 0 1, 1 0 and 1 0 before the stop, then 0 1 0, 1 0 1 and 1 0 1} -body {
+    set figures [hold_run data added [data_reads]]
+    set levels {}
+    foreach source {d_one d_zero d_raised} {
+        set row {}
+        foreach label {e1 e2 stop p1 p2 p3} {
+            set value [figure $figures ${source}_$label]
+            lappend row [expr {$value eq "missing" ? $value : round($value / 1.2)}]
+        }
+        lappend levels $row
+    }
+    set levels
+} -result {{0 1 0 0 1 0} {1 0 0 1 0 1} {1 0 1 1 0 1}}
+
 # Direction of every sink, read at the end of the stop: +60 mV is toward VDD.
 set sink_table {
     high_one    {a 1 b -1 c 1}
