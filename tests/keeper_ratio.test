@@ -130,6 +130,10 @@ test keeper-ratio-find-6 {a stack whose inner node has a third device is not cou
         [regexp -all {stage2: not counted: XMN3X and XMN2[XY] } $output]
 } -result {0 ok 2}
 
+test keeper-ratio-find-7 {extracted form: renumbered devices, areas and wiring capacitors} -body {
+    check [figures_of extracted_style] $base 0.0002
+} -result ok
+
 # ============================================================================
 # Limit
 # ============================================================================
