@@ -1,0 +1,2 @@
+* stand-in corner for runs on the stub simulator
+.param vdd=1.2
