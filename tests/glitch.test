@@ -76,9 +76,12 @@ set instance_rules {
 # ============================================================================
 
 # Parameters are added at the end of the deck, where signoff places a row's.
-proc run_case {name cap_q cap_c inv_q inv_c {edit {}} {params {}}} {
+proc run_case {name cap_q cap_c inv_q inv_c {edit {}} {params {}} {deck_source ""}} {
     global bench rundir ideal_load instance_rules
-    set handle [open $bench]
+    if {$deck_source eq ""} {
+        set deck_source $bench
+    }
+    set handle [open $deck_source]
     set text [read $handle]
     close $handle
 
@@ -253,6 +256,51 @@ test glitch-slow-1 {a longer period moves the window: only the glitch inside it 
     set figures [run_case slow $slow_q $slow_c $slow_flat_q $slow_flat_c {} $slow_params]
     list [near $figures q_glitch_pct 10.0 0.1] [near $figures c_min_v 0.70 0.01]
 } -result {ok ok}
+
+# ============================================================================
+# First capture after the long interval
+# ============================================================================
+
+# At the slow-clock row's setting (period 100.5 ns, two captures) the edges
+# rise at 0.5, 101, 201.5 and 302 ns, and the window runs from 201.25 ns to
+# 302.75 ns. Q rises to 1.2 V after the first edge and falls after the
+# second, outside the window. The first capture of 0 after 0, at 201.5 ns,
+# glitches by 0.12 V and the next one by 0.03 V.
+set first_params {period 100.5n captures 2}
+set first_cap_q  "0 0 0.55n 0 0.6n 1.2 101.05n 1.2 101.1n 0 201.52n 0 201.54n 0.12 201.56n 0 302.02n 0 302.04n 0.03 302.06n 0 303n 0"
+set first_cap_c  "0 1.2 0.55n 1.2 0.6n 0 101.05n 0 101.1n 1.2 201.52n 1.2 201.54n 0.6 201.56n 1.2 302.02n 1.2 302.04n 1.0 302.06n 1.2 303n 1.2"
+set first_inv_q  "0 0 0.55n 0 0.6n 1.2 101.05n 1.2 101.1n 0 201.52n 0 201.54n 0.09 201.56n 0 302.02n 0 302.04n 0.02 302.06n 0 303n 0"
+set first_inv_c  "0 1.2 0.55n 1.2 0.6n 0 101.05n 0 101.1n 1.2 201.52n 1.2 201.54n 0.7 201.56n 1.2 302.02n 1.2 302.04n 1.1 302.06n 1.2 303n 1.2"
+
+proc first_capture {name {deck_source ""}} {
+    global first_params first_cap_q first_cap_c first_inv_q first_inv_c
+    set figures [run_case $name $first_cap_q $first_cap_c $first_inv_q $first_inv_c \
+        {} $first_params $deck_source]
+    list [near $figures q_glitch_pct 10.0 0.05] [near $figures q_glitch_inv_pct 7.5 0.05] \
+        [near $figures c_min_v 0.60 0.01]
+}
+
+test glitch-first-1 {the window holds the first capture after the long interval} -body {
+    first_capture first_capture
+} -result {ok ok ok}
+
+# The planted late window is applied to a copy of benches/, and the same
+# case must then fail.
+set fault_copy [file join $rundir fault_copy]
+
+test glitch-first-2 {planted late window applies to a copy of benches/} -body {
+    file delete -force $fault_copy
+    file mkdir $fault_copy
+    file copy benches $fault_copy/benches
+    exec patch -p1 -s -d $fault_copy -i [file normalize tests/faults/glitch_late_window.patch]
+    list [file exists $fault_copy/benches/glitch.sp] \
+        [catch {exec cmp -s $bench $fault_copy/benches/glitch.sp}]
+} -result {1 1}
+
+test glitch-first-3 {planted late window is caught by the first-capture case} -body {
+    set result [first_capture late_window $fault_copy/benches/glitch.sp]
+    list [expr {$result ne {ok ok ok}}] $result
+} -result {1 {{q_glitch_pct = 2.50000e+00, expected 10.0} {q_glitch_inv_pct = 1.66667e+00, expected 7.5} {c_min_v = 1.00000e+00, expected 0.60}}}
 
 # ============================================================================
 # Failures
