@@ -181,6 +181,21 @@ ic_low_zero   xlow_zero.c    0    {sink}
 .meas tran q_kept_high       param='kept_high_one * kept_high_zero * kept_high_raised * reached_high'
 .meas tran q_kept_low        param='kept_low_one * kept_low_zero * reached_low'
 
+* Each floating node at the end of its stop, so that both halves of every
+* gated inverter are seen. GI1's pull-up half keeps A high after a 0 with D
+* low, and its loss does not reach Q while GI2 keeps B low.
+.meas tran node_a_high_one     find v(xhigh_one.a)     at={end_high}
+.meas tran node_b_high_one     find v(xhigh_one.b)     at={end_high}
+.meas tran node_a_high_zero    find v(xhigh_zero.a)    at={end_high}
+.meas tran node_b_high_raised  find v(xhigh_raised.b)  at={end_high}
+.meas tran node_c_low_one      find v(xlow_one.c)      at={end_low}
+.meas tran node_c_low_zero     find v(xlow_zero.c)     at={end_low}
+
+.meas tran nodes_kept        param='(node_a_high_one < 0.1*vdd) * (node_b_high_one > 0.9*vdd)
++                                  * (node_a_high_zero > 0.9*vdd) * (node_b_high_raised < 0.1*vdd)
++                                  * (node_c_low_one < 0.1*vdd) * (node_c_low_zero > 0.9*vdd)
++                                  * reached_high * reached_low'
+
 .control
 set num_threads=1
 .endc

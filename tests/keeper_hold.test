@@ -48,10 +48,15 @@ proc hold_q {levels {early {}}} {
 # A, B and C each sit behind 1 Mohm, so a 60 nA sink moves the node by 60 mV
 # in its own direction. They swing from rail to rail once at 0.2 ns and are
 # held at 0.6 V from 0.52 ns on.
-proc hold_cell {name q_pwl {inner yes}} {
+proc hold_cell {name q_pwl {inner yes} {levels {}}} {
     set text ".subckt $name CLK D Q VDD VSS\n"
     append text "vq Q VSS pwl($q_pwl)\n"
-    if {$inner} {
+    if {$levels ne ""} {
+        foreach node {A B C} {
+            set level [dict get $levels $node]
+            append text "v$node $node VSS pwl(0 0 0.2n 0 0.22n 1.2 0.5n 1.2 0.52n $level)\n"
+        }
+    } elseif {$inner} {
         append text "vref ref VSS pwl(0 0 0.2n 0 0.22n 1.2 0.5n 1.2 0.52n 0.6)\n"
         append text "ra A ref 1meg\nrb B ref 1meg\nrc C ref 1meg\n"
     }
@@ -63,7 +68,7 @@ proc hold_cell {name q_pwl {inner yes}} {
 proc hold_run {name args} {
     global bench rundir good_levels cases vdd
     set options [dict merge {levels {} early {} edit {} params {} added {} inner yes
-        source {}} $args]
+        source {} nodes {}} $args]
     set path [expr {[dict get $options source] eq "" ? $bench : [dict get $options source]}]
     set text [read_text $path]
 
@@ -76,8 +81,12 @@ proc hold_run {name args} {
         if {[dict exists $options early $case]} {
             set early [dict get $options early $case]
         }
+        set nodes {}
+        if {[dict exists $options nodes $case]} {
+            set nodes [dict get $options nodes $case]
+        }
         append header [hold_cell ideal_$case [hold_q [dict get $levels $case] $early] \
-            [dict get $options inner]]
+            [dict get $options inner] $nodes]
     }
     set text [swap_instances $text $rules]
     if {[dict get $options edit] ne ""} {
@@ -263,6 +272,52 @@ test hold-limit-3 {Q at 9% of VDD at the end of the stop counts as 0} -body {
 test hold-limit-4 {Q at 11% of VDD at the end of the stop counts as 1} -body {
     kept [hold_run low_11 levels {low_zero {0.132 1.2 0 1.2}}]
 } -result {1 0}
+
+# ============================================================================
+# Floating nodes
+# ============================================================================
+
+# Levels of A, B and C at the end of each stop in an ideal cell that keeps
+# every floating node, with the driven nodes at their rails too
+set good_nodes {
+    high_one    {A 0 B 1.2 C 0}
+    high_zero   {A 1.2 B 0 C 1.2}
+    high_raised {A 0 B 0 C 1.2}
+    low_one     {A 0 B 1.2 C 0}
+    low_zero    {A 0 B 1.2 C 1.2}
+}
+
+proc nodes_run {name changes} {
+    global good_nodes
+    set nodes $good_nodes
+    foreach {case node level} $changes {
+        dict set nodes $case $node $level
+    }
+    set figures [hold_run $name nodes $nodes]
+    set value [figure $figures nodes_kept]
+    return [expr {$value eq "missing" ? $value : [format %g $value]}]
+}
+
+test hold-nodes-1 {every floating node kept reads 1} -body {
+    nodes_run nodes_good {}
+} -result 1
+
+# One floating node just past 10% of VDD from its level, in each position
+foreach {case node level} {high_one A 0.132 high_one B 1.068 high_zero A 1.068
+        high_raised B 0.132 low_one C 0.132 low_zero C 1.068} {
+    test hold-nodes-lost-$case-$node "$node of $case at [expr {$level / 0.012}]% of VDD reads 0" -body {
+        nodes_run nodes_${case}_$node [list $case $node $level]
+    } -result 0
+}
+
+test hold-nodes-limit-1 {floating nodes just inside 10% of VDD read 1} -body {
+    nodes_run nodes_inside {high_one A 0.108 high_one B 1.092 high_zero A 1.092
+        high_raised B 0.108 low_one C 0.108 low_zero C 1.092}
+} -result 1
+
+test hold-nodes-driven {a driven node away from its rail does not count} -body {
+    nodes_run nodes_driven {high_zero B 0.6 low_one A 0.6}
+} -result 1
 
 # ============================================================================
 # Failures
