@@ -106,6 +106,9 @@ ic_low_zero   xlow_zero.c    0    {sink}
 * The step bound of 1 us lets the stop pass in about a thousand steps. Every
 * clock and data corner is a breakpoint, so the steps near the edges stay
 * fine. Clock to Q after the stop was within 5% of a run with 1 ps steps.
+* Gear integration is used because the trapezoidal rule rings on steps this
+* long and gave microamps of false supply current and mid-rail nodes.
+.options method=gear
 .tran 1u {run_end}
 
 * ----------------------------------------------------------------------------
