@@ -25,12 +25,12 @@ The first review of the architecture reported the findings below, each as a sche
      - MN2 to MN5 all 0.84 um, D held low, 20 ps clock edges, 1 fF on Q. C falls before B discharges and Q glitches by 0.22 V at tt (tspcdff_1) and 0.37 V (tspckdff_1).
      - high
      - MN2 and MN3 at 1.68 um, twice stage 3. They are drawn as two stacks of 0.84 um in parallel (MN2A with MN3A, MN2B with MN3B), as the schematic shows.
-     - Spec row glitch_conventional (bench glitch) on the extracted tspcdff_1 at every corner, passed in step 1. glitch_keeper is pending (step 3).
+     - Spec row glitch_conventional (bench glitch) on the extracted tspcdff_1 at every corner, passed in step 1, and glitch_keeper (bench glitch_k) on the extracted tspckdff_1, passed in step 3.
    * - 3
      - Capture of 0 after 1 in tspckdff_1 at ff. GI1 pulls A down with an on-current only 3.6 to 3.8 times below the main path, so a divide-by-2 sticks with Q high at ff, 1.2 V and 1.32 V.
      - high
      - Contention rule stated in on-current (six times at every corner), MN2 and MN3 at 1.68 um, and the fast corner fast_1p32V_m40C added to the library.
-     - Pending (step 3): spec rows capture and capture_mismatch.
+     - Spec rows capture and capture_mismatch and the project rows keeper_ratio_stage2, capture_2ghz, capture_mismatch_fast and divider_2ghz on the extracted tspckdff_1, passed in step 3.
    * - 4
      - Characterisation with 14 bisection steps and full tables takes about 640 transients per flip-flop and corner, which puts CI at 64 to 78 minutes against 60.
      - high
@@ -40,7 +40,7 @@ The first review of the architecture reported the findings below, each as a sche
      - The 10 nA hold sink is 0.83 times the real worst off-state current onto A and C (MP2 and MP4 at 0.84 um conduct 12 nA at ff, 125 C).
      - medium
      - Each sink is 60 nA, and the hold bench runs at -40 C and 125 C at every corner.
-     - Pending (step 3): spec rows keeper_hold_high and keeper_hold_low, faults gi1_open, gi2_open and gi3_open.
+     - Spec rows keeper_hold_high and keeper_hold_low on the extracted tspckdff_1 at -40 C and 125 C at every corner, and the faults gi1_open, gi2_open and gi3_open, caught in step 3.
    * - 6
      - cmos2cml_1 with a fixed tail current swings from 0.36 V at tt to 0.76 V at ss, 125 C, because its swing tracks only with a PMOS-referenced bias.
      - medium
@@ -80,12 +80,12 @@ A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlis
      - D low, Q = 0 and CLK stopped low. The stage-2 middle nodes charge through MN2A and MN2B, so the first capture of 0 after the stop glitches Q by 11.7% of VDD in tspcdff_1 after 1 us and by 12.5% in the keeper stand-in after a settled stop (ff, -40 C). A bench with 1 ns periods reads 7.4% and passes.
      - high
      - tspcdff_1 is specified for clock-low intervals of at most 100 ns, and the project row glitch_slow_clock holds the first capture of 0 after 0 that follows such an interval. tspckdff_1's glitch_k bench is to start that capture from a settled clock-low state.
-     - Spec row glitch_slow_clock (bench glitch, 100.5 ns period, so CLK is low for 100 ns) at every corner. glitch_keeper with the settled state is pending (step 3), and the datasheet figure is pending (step 7).
+     - Spec row glitch_slow_clock (bench glitch, 100.5 ns period, so CLK is low for 100 ns) at every corner. glitch_keeper (bench glitch_k) starts tspckdff_1's first capture from the operating point with CLK low, D low and Q = 0, and passed in step 3. The datasheet figure is pending (step 7).
    * - 11
      - Three Metal1 runs of B lie at the 0.18 um minimum from CLK. Magic extracts 0.819 fF from CLK to B, 53% of B's wiring capacitance, and the glitch at ff, -40 C doubles (6.28% against 3.58% with that capacitance moved to VSS).
      - medium
      - tspcdff_1 was rerouted with CLK joined on poly between its gates and a single Metal1 bar clear of A, B and C. The extracted coupling from CLK fell to 0.117 fF (A), 0.187 fF (B) and 0.058 fF (C), and the glitch at ff, -40 C fell from 6.28% to 3.36% of VDD (1 ns period) and from 8.61% to 4.20% (100 ns). What remains on B comes mostly from B's gate lying between the CLK gates of MN3B and MN4.
-     - Project row clk_coupling (bench coupling, at most 0.2 fF from CLK to each of A, B and C), tests/coupling.test, and the glitch rows rerun on the rerouted cell. tspckdff_1's row is pending (step 3).
+     - Project row clk_coupling (bench coupling, at most 0.2 fF from CLK to each of A, B and C), tests/coupling.test, and the glitch rows rerun on the rerouted cell. tspckdff_1 has the project row clk_coupling_tspckdff_1, passed in step 3.
    * - 12
      - The 5 mV peak-to-peak limit on VBN at 2 GHz had no row and no pending entry.
      - low
@@ -105,7 +105,7 @@ A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlis
 3 Second review of the architecture
 ===================================
 
-A second reading of the architecture and specification gave the cases below. No simulation was run for them, because each concerns a cell or bench that is not built yet. The rule that each case sets is carried in the matching row of ``signoff/pending`` until its part is built.
+A second reading of the architecture and specification gave the cases below. No simulation was run for them when they were found, because each concerned a cell or bench not built yet. Cases 15 to 17 were built into tspckdff_1 and its benches in step 3. The rule of case 18 is carried in ``signoff/pending`` until cmos2cml_1 is built.
 
 .. list-table::
    :header-rows: 1
@@ -119,18 +119,18 @@ A second reading of the architecture and specification gave the cases below. No 
    * - 15
      - tspckdff_1 holds Q = 1 with 100 fF on Q at 2 GHz and captures 0. GI3 reads the slow pin Q, so after CLK falls it pulls the floating node C low again and the captured 0 is lost.
      - high
-     - GI3 is to be driven from a small inverter on C, not from pin Q.
-     - Pending (step 3): capture bench also at 2 GHz with the largest Liberty load on Q at every corner.
+     - GI3 is driven from a small inverter on C (MP7 and MN7, output C_N), not from pin Q.
+     - Project row capture_2ghz (100 fF on Q at 2 GHz) at every corner, passed in step 3.
    * - 16
      - The GI2 race on node B has a current ratio near 3.7, because MN4 and MN5 stayed at 0.84 um, and near 2.5 in tspckdffr_1. Mismatch is sampled at tt only, while ff is the worst corner.
      - high
-     - The six-times rule is to be applied to MN4 and MN5 and to the reset device, with MN2 and MN3 then at twice stage 3.
-     - Pending (step 3): capture_mismatch also at the fast corner.
+     - The six-times rule applies to MN4 and MN5 and to the reset device. MN4 and MN5 are two stacks of 0.84 um. MN2 and MN3 stay at two stacks of 0.84 um, because the stack order of finding 26 removed the glitch that a stage 2 of twice stage 3 was to cure.
+     - Project rows keeper_ratio_stage2 and keeper_ratio_stage3 (at least 6 at every corner) and capture_mismatch_fast, passed in step 3. The reset device is pending with tspckdffr_1 (release 2).
    * - 17
      - The hold bench never stops the clock high with a 0 stored. A GI2 with a weak or miswired NMOS pair lets B rise by leakage within about 0.1 us at ff, 125 C, and every row still passes.
      - high
-     - Two clock-high stops after a captured 0 are to be added, one with D low and one with D raised, with opposing sinks.
-     - Pending (step 3): keeper_hold with q_kept_high = 1 required in every run.
+     - The hold bench stops the clock high twice after a captured 0, once with D low and once with D raised, with sinks that oppose the floating levels.
+     - Spec row keeper_hold_high, whose clock-high stops include a captured 0 with D kept low and with D raised, and the project row keeper_hold_nodes, passed in step 3.
    * - 18
      - cmos2cml_1 has no row for rise/fall delay mismatch or for delay shift under supply ripple, so a transmitter that moves by 40 ps under 25 mV ripple meets every row.
      - medium
@@ -155,7 +155,7 @@ The cases below were found while building the row template and tspcdff_1.
      - The glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. In the step 1 signoff run at ff it was 6.3% of VDD with the bench's 1 ns clock period and 8.6% with a 100 ns period, against the 10% limit. The glitch keeps growing with longer clock-low times.
      - medium
      - None in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. tspcdff_1 is specified for clock-low intervals of at most 100 ns, a project row holds the glitch there, the datasheet must state that interval, and its Liberty marks it dont_use. After the reroute of finding 11 the ff figures are 3.36% (1 ns period) and 4.20% (100 ns low).
-     - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, 100.5 ns period and two captures). The datasheet figure is pending (step 7).
+     - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, 100.5 ns period and two captures), and the project row longest_clock_low (bench longest_low, at least 100 ns). That bench bisects the clock-low interval and found 14.1 us at tt, 9.9 us at ss and 4.2 us at ff in the signoff run of step 3. The datasheet figure is pending (step 7).
    * - 20
      - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
      - low
@@ -196,3 +196,93 @@ The cases below were found while writing the characteriser and the Liberty files
      - medium
      - Such a point is searched again over 400 ps each side, and ``make lib`` prints a note for each one.
      - ``tests/char_rules.test`` rules-search-1, and signoff's arcs check at one grid point of each table.
+
+6 Findings of step 3
+====================
+
+The cases below were found while sizing and building tspckdff_1 and its benches. The sizing runs were schematic-level ngspice decks with the kit's models at the three corners and at ff, 125 C and ss, -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - tspckdff_1 with stage 2 ordered as in tspcdff_1 (the A-gated devices at B, the CLK-gated devices at VSS), starting from the operating point with CLK low, D low and Q = 0. n2a and n2b sit near VDD - Vt, so B falls late at the rising edge while GI1 pulls A down, and Q captures 1 where D is 0, at every corner. A dips to about 0.6 V in the same order even where the capture is still correct.
+     - high
+     - Stage 2 is ordered the other way, with MN3A and MN3B (CLK) at B and MN2A and MN2B (A) at VSS, so n2a and n2b are held at VSS while CLK is low and B falls as soon as CLK rises. A then does not dip at all.
+     - Spec rows capture, capture_mismatch and glitch_keeper, and the project rows capture_2ghz, capture_mismatch_fast and divider_2ghz.
+   * - 26
+     - Stage 3 widened to two stacks of 0.84 um for the six-times rule, with the CLK-gated devices at C. C falls at every capture of 0 after 0 until B has discharged, and Q glitches by 26% of VDD at tt and 33.5% at ff with two stacks in stage 2, and still 10.6% at ff with four.
+     - high
+     - Stage 3 is ordered with MN5A and MN5B (B) at C and MN4A and MN4B (CLK) at VSS. n3a and n3b are precharged through MN5 while CLK is low, so C starts to fall only after they have discharged, and the glitch falls to about 1% of VDD at every corner.
+     - Spec row glitch_keeper, whose window also holds the first capture of 0 after 0 from the settled clock-low state.
+   * - 27
+     - At 2 GHz with 100 fF on Q, Q of a _1 output stage cannot settle within a 500 ps period at the slow corner, so a capture bench that samples Q before each edge fails where the captured state is correct.
+     - low
+     - The 2 GHz capture row judges each capture on C before the next edge and Q only after four equal captures.
+     - Project row capture_2ghz and ``tests/capture.test``.
+   * - 28
+     - The capture sequence at 2 GHz with 100 fF on Q and a clock slew of 150 ps (20% to 80%), the largest that signoff allows at a register's clock pin. At the slow corner the cell never captures the 0 that follows the run of 1s, and C stays low. It passes with slews up to 135 ps and with the 20 ps edges that the receiver gives.
+     - medium
+     - None yet. At 2 GHz a 150 ps slew makes the clock a triangle, and A must be precharged through MP1 and MP2 in the short time that CLK spends low. The case is kept as a row of its own.
+     - Project row capture_2ghz_slow_edge, open in ``signoff/pending``.
+   * - 29
+     - GI1 without its pull-up half (MG1P0 and MG1P1). A collapses during the clock-high stop after a captured 0 with D low, but GI2 still keeps B low, so Q is kept and both locked hold figures stay 1.
+     - medium
+     - The hold bench also judges each floating node at the end of its stop (figure nodes_kept), so both halves of every gated inverter are seen.
+     - Project row keeper_hold_nodes at -40 C and 125 C at every corner, and ``tests/keeper_hold.test``.
+   * - 30
+     - A current sink on a node that the cell does not have (a misspelt or unlabelled name) makes a node of its own, which floats near 0 V, and the hold figures pass.
+     - medium
+     - Every sunk node must swing from rail to rail during the run, and the hold figures include that check.
+     - ``tests/keeper_hold.test`` hold-fail-2.
+   * - 31
+     - The architecture counts tspckdff_1 as 23 devices, while its netlist has 29, because stage 2 and stage 3 are each two stacks and GI3 reads an inner inverter on C.
+     - low
+     - None in the circuit. The schematic and the CDL are the reference.
+     - signoff's lvs check.
+
+7 Review of the tspckdff_1 circuit
+==================================
+
+The circuit of tspckdff_1, whose stack orders depart from the architecture's device table, was reviewed by ngspice runs on its schematic netlist at the three corners and at ff, 125 C and ss, -40 C, with 30 mismatch samples where stated. The runs covered capture of 0110010 and 1001101 from settled clock-low states at 1 GHz and 2 GHz, slow clock edges, a 2 GHz divide-by-2 with an sg13g2_inv_1 from Q to D, the 1 ms hold stops, start-up with CLK and D held either way, and D moved across the capture edge. No extracted netlist was used. The findings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 32
+     - B shares its charge with n2a and n2b while a 1 is captured and dips to 62% to 71% of VDD (0.707 V at ss, 125 C). C then stays high long enough for GI2's NMOS half to pull B further down. With 1 fF added on each of n2a and n2b the 2 GHz divide-by-2 stops toggling at tt, ff and ss, -40 C, and with 1.5 fF at every corner tried. With 0.5 fF it toggles everywhere, also over 30 mismatch samples.
+     - high
+     - The stage-2 stacks are drawn with unshared, uncontacted middle nodes that carry no metal. The extracted cell is held to the divider at its drawn size and with 0.5 fF more on each middle node. @F32@
+     - Project rows divider_2ghz and divider_2ghz_margin (bench divider) at every corner, and ``tests/divider.test``.
+   * - 33
+     - D falling 90 ps before the edge at ss with Q = 0. Q rises to 0.694 V and returns to 0, and the characteriser's setup rule (Q correct and CLK to Q within 10%) sees no Q edge to time. D rising 10 ps before the edge with Q = 1 leaves B at 0.664 V for the whole high phase, with 11 uA through stage 3.
+     - low
+     - The setup search of tspckdff_1 is also to run with the old Q equal to D, counting any excursion of Q above 10% of VDD as a violation.
+     - Pending with tspckdff_1's Liberty (next step).
+   * - 34
+     - Each rising CLK edge lifts B above VDD through the gate-drain overlap of MN3A and MN3B, to 1.386 V at tt and 1.488 V at ff. The coupling row reads extracted wiring only, so it cannot see device overlap.
+     - low
+     - None in the circuit. The glitch rows include its effect on Q (at most 1.2% of VDD). The overshoot is to be stated in the datasheet.
+     - Pending with the datasheets (step 7).
+   * - 35
+     - The trapezoidal rule with steps of 1 ns to 5 us gives false mid-rail states and microamps of supply current in 1 ms runs.
+     - low
+     - The hold bench integrates with the gear method.
+     - Spec rows keeper_hold_high and keeper_hold_low.
+   * - 36
+     - At ff, 125 C, outside the specification's corners, a 500 ps clock slew gives a glitch of 7.3% of VDD on the capture of 0 after 0, against at most 1.2% elsewhere.
+     - low
+     - None. The corner is not in the specification and the figure is within the 10% limit.
+     - No row. It was run once in this review.
