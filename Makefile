@@ -9,6 +9,8 @@ endif
 SHELL   := /bin/bash
 STAGE   := scripts/stage
 CELLS   := tspcdff_1
+# cells with Liberty and Verilog; the others have layout views only so far
+CHARACTERISED := tspcdff_1
 CONFIG  := signoff/clockcells.toml
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ROOT    := $(CURDIR)
@@ -27,7 +29,7 @@ endif
 JOBS      ?= 2
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/clockcells_%.lib)
-VERILOG   := $(CELLS:%=build/verilog/%.v)
+VERILOG   := $(CHARACTERISED:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl) char/cells.table $(LIMITS)
 
 .PHONY: all template cdl layout views cells extract lib liberty verilog block study signoff \
@@ -103,7 +105,7 @@ lib: extract
 liberty: $(LIBS)
 
 build/lib/clockcells_%.lib: $(EXTRACTED) $(CHAR) $(wildcard lef/*.lef)
-	tclsh char/characterise.tcl -corners $* -jobs $(JOBS)
+	tclsh char/characterise.tcl -corners $* -cells '$(CHARACTERISED)' -jobs $(JOBS)
 
 # The typical Liberty is made by the lib stage first, so that make -j never
 # starts a second characterisation of that corner for the Verilog.

@@ -46,6 +46,61 @@ namespace eval rowcell {
 }
 
 # ----------------------------------------------------------------------------
+# Gate columns
+# ----------------------------------------------------------------------------
+
+# Space from a gate to a diffusion contact beside it. A device narrower than
+# the contact with its enclosure gets its diffusion widened at the contact,
+# and the widened part keeps Gat.d from the gate's end cap, so the contact
+# moves out by the difference.
+proc rowcell::contact_clearance {width} {
+    variable rule
+    if {![string is double -strict $width] || $width <= 0} {
+        error "rowcell: device width $width is not a positive number"
+    }
+    set landing [expr {$rule(cont) + 2 * $rule(active_on_cont)}]
+    if {$width >= $landing - 1e-9} {
+        return $rule(cont_to_gate)
+    }
+    return [on_grid [expr {max($rule(cont_to_gate), $rule(poly_to_active) + $rule(active_on_cont))}]]
+}
+
+# Space between two gates with a contact between them. Each side lists the
+# widths of the devices beside the contact, one for each row that holds a
+# cut; the narrowest one sets that side's clearance.
+proc rowcell::contact_gap {left right} {
+    variable rule
+    set gap $rule(cont)
+    foreach side [list $left $right] {
+        if {[llength $side] == 0} {
+            error "rowcell: a contacted slot needs a device width on each side"
+        }
+        set clearance 0
+        foreach width $side {
+            set clearance [expr {max($clearance, [contact_clearance $width])}]
+        }
+        set gap [expr {$gap + $clearance}]
+    }
+    return [on_grid $gap]
+}
+
+# Left edges of gate columns, from the first edge and the gaps between
+# neighbouring gates.
+proc rowcell::gate_edges {first gaps} {
+    variable rule
+    set edges [list [on_grid $first]]
+    set x $first
+    foreach gap $gaps {
+        if {$gap < $rule(poly_space) - 1e-9} {
+            error "rowcell: gate gap $gap is below Gat.b ($rule(poly_space))"
+        }
+        set x [expr {$x + $rule(gate_length) + $gap}]
+        lappend edges [on_grid $x]
+    }
+    return $edges
+}
+
+# ----------------------------------------------------------------------------
 # Template and cell set-up
 # ----------------------------------------------------------------------------
 

@@ -67,13 +67,14 @@ set clk_gap     [expr {2 * $rule(m1_space)}]
 set pad_reach   [expr {($rule(cont) - $rule(gate_length)) / 2.0 + $rule(m1_endcap)}]
 set c_clearance [rowcell::on_grid [expr {$clk_gap + $pad_reach - $rule(cont_to_gate)}]]
 
+set contacted [rowcell::contact_gap $device(MN2A) $device(MN2A)]
+set gaps [lrepeat 8 $contacted]
+lset gaps 6 [expr {$contacted + $c_clearance}]
+set edges [rowcell::gate_edges $first $gaps]
+
 # left edge of gate column k, and of the contact slot to its right
 proc gx {k} {
-    set x [expr {$::first + $k * $::pitch}]
-    if {$k >= 7} {
-        set x [expr {$x + $::c_clearance}]
-    }
-    return $x
+    lindex $::edges $k
 }
 proc cx {k} {
     expr {[gx $k] + $::rule(gate_length) + $::rule(cont_to_gate)}
