@@ -8,7 +8,7 @@ endif
 
 SHELL   := /bin/bash
 STAGE   := scripts/stage
-CELLS   := tspcdff_1
+CELLS   := tspcdff_1 tspckdff_1
 # cells with Liberty and Verilog; the others have layout views only so far
 CHARACTERISED := tspcdff_1
 CONFIG  := signoff/clockcells.toml

@@ -33,6 +33,8 @@ namespace eval rowcell {
         via1             0.19   V1.a
         m1_on_via1       0.01   V1.c
         m1_endcap_via1   0.05   V1.c1
+        m2_on_via1       0.005  M2.c
+        m2_endcap_via1   0.05   M2.c1
         grid             0.005  -
     } {
         set rule($key) $value
