@@ -140,6 +140,13 @@ proc rowcell::landing {column track} {
     return [list [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]
 }
 
+# rectangle from the lower left of one landing to the upper right of another
+proc rowcell::span {first_landing last_landing} {
+    lassign $first_landing x1 y1
+    lassign $last_landing - - x2 y2
+    list $x1 $y1 $x2 $y2
+}
+
 proc rowcell::on_grid {value} {
     variable rule
     set steps [expr {round($value / $rule(grid))}]

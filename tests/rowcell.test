@@ -84,4 +84,16 @@ test rowcell-edges-4 {a gap of exactly Gat.b is kept} -body {
     rowcell::gate_edges 0 {0.18}
 } -result {0.000 0.310}
 
+# ============================================================================
+# Pin pads
+# ============================================================================
+
+test rowcell-span-1 {a pad runs from the first landing to the last} -body {
+    rowcell::span {0.335 1.575 0.625 1.785} {0.815 1.575 1.105 1.785}
+} -result {0.335 1.575 1.105 1.785}
+
+test rowcell-span-2 {one landing spans itself} -body {
+    rowcell::span {0.335 1.575 0.625 1.785} {0.335 1.575 0.625 1.785}
+} -result {0.335 1.575 0.625 1.785}
+
 cleanupTests

@@ -294,13 +294,8 @@ rowcell::strap [cx 7] $n_strip $p_strip
 
 # Each pin holds two Via1 landings on its own Metal2 columns, and no pin's
 # Metal1 reaches another pin's column.
-proc span {first_landing last_landing} {
-    lassign $first_landing x1 y1
-    lassign $last_landing - - x2 y2
-    list $x1 $y1 $x2 $y2
-}
 
-set d_pad [span [rowcell::landing 1 $d_track] [rowcell::landing 2 $d_track]]
+set d_pad [rowcell::span [rowcell::landing 1 $d_track] [rowcell::landing 2 $d_track]]
 
 # Between its landings CLK's bar is drawn at Metal1 width.
 set clk_pad [rowcell::landing 6 $pin_track]
@@ -310,7 +305,7 @@ rowcell::wire [expr {$clk_cut4 - $rule(m1_endcap)}] $bar_bottom \
 rowcell::wire {*}[rowcell::landing 6 $pin_track]
 rowcell::wire {*}[rowcell::landing 7 $pin_track]
 
-set q_pad [span [rowcell::landing 10 $pin_track] [rowcell::landing 11 $pin_track]]
+set q_pad [rowcell::span [rowcell::landing 10 $pin_track] [rowcell::landing 11 $pin_track]]
 lset q_pad 0 [expr {min([lindex $q_pad 0], [cx 7])}]
 
 foreach pad [list $d_pad $q_pad] {

@@ -534,16 +534,10 @@ rowcell::strap $cut(q) [expr {$n_cut - $rule(m1_endcap)}] [expr {$p_cut + $rule(
 # Pins
 # ----------------------------------------------------------------------------
 
-proc span {first_landing last_landing} {
-    lassign $first_landing x1 y1
-    lassign $last_landing - - x2 y2
-    list $x1 $y1 $x2 $y2
-}
-
 
 set d_pad   [rowcell::landing {*}$pin_track(d) 5]
-set clk_pad [span [rowcell::landing [lindex $pin_track(clk) 0] 4] [rowcell::landing [lindex $pin_track(clk) 1] 4]]
-set q_pad   [span [rowcell::landing [lindex $pin_track(q) 0] $q_track] [rowcell::landing [lindex $pin_track(q) 1] $q_track]]
+set clk_pad [rowcell::span [rowcell::landing [lindex $pin_track(clk) 0] 4] [rowcell::landing [lindex $pin_track(clk) 1] 4]]
+set q_pad   [rowcell::span [rowcell::landing [lindex $pin_track(q) 0] $q_track] [rowcell::landing [lindex $pin_track(q) 1] $q_track]]
 foreach shape [list $d_pad $clk_pad $q_pad] {
     rowcell::wire {*}$shape
 }
