@@ -227,7 +227,7 @@ The cases below were found while sizing and building tspckdff_1 and its benches.
      - The 2 GHz capture row judges each capture on C before the next edge and Q only after four equal captures.
      - Project row capture_2ghz and ``tests/capture.test``.
    * - 28
-     - The capture sequence at 2 GHz with 100 fF on Q and a clock slew of 150 ps (20% to 80%), the largest that signoff allows at a register's clock pin. At the slow corner the cell never captures the 0 that follows the run of 1s, and C stays low. It passes with slews up to 135 ps and with the 20 ps edges that the receiver gives.
+     - The capture sequence at 2 GHz with 100 fF on Q and a clock slew of 150 ps (20% to 80%), the largest that signoff allows at a register's clock pin. On the schematic at the slow corner the cell never captures the 0 that follows the run of 1s, and C stays low, while it works with slews up to 135 ps. The extracted cell fails the case at tt and ss and passes it at ff. Every corner passes with the 20 ps edges that the receiver gives.
      - medium
      - None yet. At 2 GHz a 150 ps slew makes the clock a triangle, and A must be precharged through MP1 and MP2 in the short time that CLK spends low. The case is kept as a row of its own.
      - Project row capture_2ghz_slow_edge, open in ``signoff/pending``.

@@ -4,13 +4,18 @@ True single-phase clocked (TSPC) flip-flops, TSPC dividers and CML/CMOS converte
 
 ## 1 Cells
 
-The cells built so far are listed below. The rest of the library (tspckdff_1, the converters, the dividers and the bias cell) is listed as not built in `signoff/pending`.
+The cells built so far are listed below. The rest of the library (the converters, the dividers and the bias cell) is listed as not built in `signoff/pending`.
 
 | Cell | Function | Pins | Width (um) | Area (um2) |
 |---|---|---|---|---|
 | tspcdff_1 | conventional TSPC D flip-flop, rising edge | CLK D Q | 5.76 | 21.77 |
+| tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | @W@ | @A@ |
 
 tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
+
+The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
+
+tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
 
 ## 2 Views
 
