@@ -154,7 +154,7 @@ The cases below were found while building the row template and tspcdff_1.
    * - 19
      - The glitch of tspcdff_1 grows with the time CLK is low, because the stacks' middle nodes charge further through MN2A and MN2B. In the step 1 signoff run at ff it was 6.3% of VDD with the bench's 1 ns clock period and 8.6% with a 100 ns period, against the 10% limit. The glitch keeps growing with longer clock-low times.
      - medium
-     - Part of the growth had its cause in the layout. Before the reroute of finding 11 the glitch at ff grew from 6.28% to 8.61% of VDD between the 1 ns period and the 100 ns clock-low interval, and after it from 3.36% to 4.20%. The rest needs no change in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. tspcdff_1 is specified for clock-low intervals of at most 100 ns, a project row holds the glitch there, the datasheet must state that interval, and its Liberty marks it dont_use. After the reroute of finding 11 the ff figures are 3.36% (1 ns period) and 4.20% (100 ns low).
+     - Part of the growth had its cause in the layout. Before the reroute of finding 11 the glitch at ff grew from 6.28% to 8.61% of VDD between the 1 ns period and the 100 ns clock-low interval, and after it from 3.36% to 4.20%. The rest needs no change in the circuit, because tspcdff_1 is dynamic and is not specified for slow clocks. tspcdff_1 is specified for clock-low intervals of at most 100 ns, a project row holds the glitch there, the datasheet must state that interval, and its Liberty marks it dont_use.
      - Spec rows glitch_conventional and glitch_slow_clock (bench glitch, 100.5 ns period and two captures), and the project row longest_clock_low (bench longest_low, at least 100 ns). That bench bisects the clock-low interval and found 14.1 us at tt, 9.9 us at ss and 4.2 us at ff in the signoff run of step 3. The datasheet figure is pending (step 7).
    * - 20
      - The architecture gives a signal pin margin of 0.125 um from the cell sides, but the kit cells that were measured keep at least 0.255 um.
