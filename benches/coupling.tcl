@@ -23,50 +23,17 @@ set nodes  {a b c}
 # Reading SPICE
 # ============================================================================
 
-# Lines with their numbers, continuations joined and comments dropped
-proc spice_lines {text} {
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                fail "line $number: continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
-}
+source [file join [file dirname [info script]] netlist_read.tcl]
 
-# A number with an optional SPICE scale, in farads. Anything else, a unit
-# such as pF included, is refused rather than guessed.
+# A capacitance in farads, never negative
 proc farads {word} {
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
-    if {![regexp -nocase $pattern $word -> mantissa scale]} {
-        return -code error "value $word is not a number with a SPICE scale"
-    }
-    set factor [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 \
-                            p 1e-12 f 1e-15 a 1e-18]
-    set value $mantissa
-    if {$scale ne ""} {
-        set value [expr {$mantissa * [dict get $factor [string tolower $scale]]}]
+    if {[catch {netlist::number $word} value]} {
+        return -code error "value $value"
     }
     if {$value < 0} {
         return -code error "value $word is negative"
     }
-    return [expr {double($value)}]
-}
-
-# With resistance extracted, the pieces of a net are named NET__n.
-proc net {node} {
-    regsub {__.*$} [string tolower $node] {}
+    return $value
 }
 
 # ============================================================================
@@ -91,7 +58,10 @@ set body  {}
 set ports {}
 set inside 0
 set count 0
-foreach entry [spice_lines $text] {
+if {[catch {netlist::lines $text} entries]} {
+    fail $entries
+}
+foreach entry $entries {
     lassign $entry number line
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
@@ -104,7 +74,7 @@ foreach entry [spice_lines $text] {
             incr count
             foreach word [lrange $words 2 end] {
                 if {[string first = $word] < 0} {
-                    lappend ports [net $word]
+                    lappend ports [netlist::net $word]
                 }
             }
         }
@@ -150,7 +120,7 @@ foreach entry $body {
     if {$kind ne "c"} {
         foreach word [lrange $words 1 end] {
             if {[string first = $word] < 0} {
-                dict set present [net $word] 1
+                dict set present [netlist::net $word] 1
             }
         }
         continue
@@ -162,8 +132,8 @@ foreach entry $body {
     if {[catch {farads $value} farad]} {
         fail "line $number: $farad"
     }
-    set one [net $one]
-    set two [net $two]
+    set one [netlist::net $one]
+    set two [netlist::net $two]
     dict set present $one 1
     dict set present $two 1
     if {$one eq $clock && [dict exists $total $two]} {

@@ -37,46 +37,7 @@ set pmos      {sg13_lv_pmos}
 # Reading SPICE
 # ============================================================================
 
-# Lines with their numbers, continuations joined and comments dropped
-proc spice_lines {text} {
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                fail "line $number: continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
-}
-
-# A number with an optional SPICE scale
-proc number {word} {
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
-    if {![regexp -nocase $pattern $word -> mantissa scale]} {
-        return -code error "$word is not a number with a SPICE scale"
-    }
-    set factor [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 \
-                            p 1e-12 f 1e-15 a 1e-18]
-    if {$scale eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $factor [string tolower $scale]]}]
-}
-
-# With resistance extracted, the pieces of a net are named NET__n.
-proc net {node} {
-    regsub {__.*$} [string tolower $node] {}
-}
+source [file join [file dirname [info script]] netlist_read.tcl]
 
 # An element is a dict: line, kind, name, nets, and for a MOS device its
 # terminals, model and parameters.
@@ -97,7 +58,7 @@ proc element {number words} {
             if {[llength $words] < 4} {
                 fail "line $number: cannot read resistor '$shown'"
             }
-            set nets [list [net [lindex $words 1]] [net [lindex $words 2]]]
+            set nets [list [netlist::net [lindex $words 1]] [netlist::net [lindex $words 2]]]
             if {[lindex $nets 0] eq [lindex $nets 1]} {
                 set nets {}
             }
@@ -135,7 +96,7 @@ proc element {number words} {
         }
         set nets {}
         foreach node $nodes {
-            lappend nets [net $node]
+            lappend nets [netlist::net $node]
         }
         return [dict create line $number kind x name $name nets $nets]
     }
@@ -147,13 +108,13 @@ proc element {number words} {
         if {![dict exists $params $key]} {
             fail "line $number: $model device $name has no $key"
         }
-        if {[catch {number [dict get $params $key]} value] || $value <= 0} {
+        if {[catch {netlist::number [dict get $params $key]} value] || $value <= 0} {
             fail "line $number: $key of $name: [dict get $params $key] is not a length"
         }
     }
     set terminals {}
     foreach node $nodes {
-        lappend terminals [net $node]
+        lappend terminals [netlist::net $node]
     }
     return [dict create line $number kind mos name $name nets $terminals \
         terminals $terminals model $model params $params \
@@ -184,7 +145,10 @@ set elements {}
 set ports {}
 set inside 0
 set count 0
-foreach entry [spice_lines $text] {
+if {[catch {netlist::lines $text} entries]} {
+    fail $entries
+}
+foreach entry $entries {
     lassign $entry number line
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
@@ -197,7 +161,7 @@ foreach entry [spice_lines $text] {
             incr count
             foreach word [lrange $words 2 end] {
                 if {[string first = $word] < 0} {
-                    lappend ports [net $word]
+                    lappend ports [netlist::net $word]
                 }
             }
         }

@@ -250,7 +250,7 @@ The cases below were found while sizing and building tspckdff_1 and its benches.
 7 Review of the tspckdff_1 circuit
 ==================================
 
-The circuit of tspckdff_1, whose stack orders depart from the architecture's device table, was reviewed by ngspice runs on its schematic netlist at the three corners and at ff, 125 C and ss, -40 C, with 30 mismatch samples where stated. The runs covered capture of 0110010 and 1001101 from settled clock-low states at 1 GHz and 2 GHz, slow clock edges, a 2 GHz divide-by-2 with an sg13g2_inv_1 from Q to D, the 1 ms hold stops, start-up with CLK and D held either way, and D moved across the capture edge. No extracted netlist was used. The findings are given below.
+The circuit of tspckdff_1, whose stack orders depart from the architecture's device table, was examined in ngspice runs on its schematic netlist at the three corners and at ff, 125 C and ss, -40 C, with 30 mismatch samples where stated. The runs covered capture of 0110010 and 1001101 from settled clock-low states at 1 GHz and 2 GHz, slow clock edges, a 2 GHz divide-by-2 with an sg13g2_inv_1 from Q to D, the 1 ms hold stops, start-up with CLK and D held either way, and D moved across the capture edge. No extracted netlist was used. The findings are given below.
 
 .. list-table::
    :header-rows: 1

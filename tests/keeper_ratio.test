@@ -224,7 +224,7 @@ test keeper-ratio-run-3 {simulator that prints a garbled current} -body {
 # Against a second deck
 # ============================================================================
 
-# second.sp holds the stacks of base.spice written by hand, each measured by
+# second.sp holds the stacks of base.spice as a deck of its own, each measured by
 # a 0 V source at its foot rather than at its top.
 test keeper-ratio-sim-1 {currents agree with the second deck within 0.5%} -body {
     set figures [figures_of base]

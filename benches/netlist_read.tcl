@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# netlist_read.tcl    SPICE reading shared by the command benches
+# ----------------------------------------------------------------------------
+
+namespace eval netlist {}
+
+# Lines with their numbers, continuations joined and comments dropped
+proc netlist::lines {text} {
+    set lines {}
+    set number 0
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                return -code error "line $number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# A number with an optional SPICE scale. Anything else, a unit such as pF
+# included, is refused rather than guessed.
+proc netlist::number {word} {
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
+    if {![regexp -nocase $pattern $word -> mantissa scale]} {
+        return -code error "$word is not a number with a SPICE scale"
+    }
+    set factor [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 \
+                            p 1e-12 f 1e-15 a 1e-18]
+    if {$scale eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $factor [string tolower $scale]]}]
+}
+
+# With resistance extracted, the pieces of a net are named NET__n.
+proc netlist::net {node} {
+    regsub {__.*$} [string tolower $node] {}
+}
