@@ -85,7 +85,7 @@ A review of the landed tspcdff_1 ran short ngspice decks on its extracted netlis
      - Three Metal1 runs of B lie at the 0.18 um minimum from CLK. Magic extracts 0.819 fF from CLK to B, 53% of B's wiring capacitance, and the glitch at ff, -40 C doubles (6.28% against 3.58% with that capacitance moved to VSS).
      - medium
      - tspcdff_1 was rerouted with CLK joined on poly between its gates and a single Metal1 bar clear of A, B and C. The extracted coupling from CLK fell to 0.117 fF (A), 0.187 fF (B) and 0.058 fF (C), and the glitch at ff, -40 C fell from 6.28% to 3.36% of VDD (1 ns period) and from 8.61% to 4.20% (100 ns). What remains on B comes mostly from B's gate lying between the CLK gates of MN3B and MN4.
-     - Project row clk_coupling (bench coupling, at most 0.2 fF from CLK to each of A, B and C), tests/coupling.test, and the glitch rows rerun on the rerouted cell. tspckdff_1 has the project row clk_coupling_tspckdff_1, passed in step 3.
+     - Project row clk_coupling (bench coupling, at most 0.2 fF from CLK to each of A, B and C), tests/coupling.test, and the glitch rows rerun on the rerouted cell. tspckdff_1 has the project row clk_coupling_tspckdff_1, which its first layout does not meet (finding 37).
    * - 12
      - The 5 mV peak-to-peak limit on VBN at 2 GHz had no row and no pending entry.
      - low
@@ -264,7 +264,7 @@ The circuit of tspckdff_1, whose stack orders depart from the architecture's dev
    * - 32
      - B shares its charge with n2a and n2b while a 1 is captured and dips to 62% to 71% of VDD (0.707 V at ss, 125 C). C then stays high long enough for GI2's NMOS half to pull B further down. With 1 fF added on each of n2a and n2b the 2 GHz divide-by-2 stops toggling at tt, ff and ss, -40 C, and with 1.5 fF at every corner tried. With 0.5 fF it toggles everywhere, also over 30 mismatch samples.
      - high
-     - The stage-2 stacks are drawn with unshared, uncontacted middle nodes that carry no metal. The extracted cell is held to the divider at its drawn size and with 0.5 fF more on each middle node. @F32@
+     - None in the circuit. In the drawn cell the middle nodes carry 0.17 fF (n2a) and 0.22 fF (n2b) of extracted wiring capacitance, the contact and Metal1 patch that carry their labels included. The extracted cell is held to the divider at its drawn size and with 0.5 fF more on each middle node, and passed both at every corner in step 3.
      - Project rows divider_2ghz and divider_2ghz_margin (bench divider) at every corner, and ``tests/divider.test``.
    * - 33
      - D falling 90 ps before the edge at ss with Q = 0. Q rises to 0.694 V and returns to 0, and the characteriser's setup rule (Q correct and CLK to Q within 10%) sees no Q edge to time. D rising 10 ps before the edge with Q = 1 leaves B at 0.664 V for the whole high phase, with 11 uA through stage 3.
@@ -286,3 +286,23 @@ The circuit of tspckdff_1, whose stack orders depart from the architecture's dev
      - low
      - None. The corner is not in the specification and the figure is within the 10% limit.
      - No row. It was run once in this review.
+
+8 Findings of the tspckdff_1 layout
+===================================
+
+The case below was found in the extracted netlist of the first layout of tspckdff_1 (23 sites, 11.04 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 37
+     - The extracted capacitance from CLK is 0.354 fF to A, 0.871 fF to B and 0.473 fF to C, against the 0.2 fF of the coupling rule, although no wire of A, B or C runs beside CLK at the 0.18 um minimum (the closest is 0.26 um). About half of it comes from the sidewalls of poly gates that lie beside CLK's gates in the same series stacks (about 0.15 fF to A, 0.15 fF to B and 0.26 fF to C), the rest from CLK's Metal1 bars. Rerouting the Metal1 and widening to 24 and 25 sites reached 0.275, 0.794 and 0.350 fF at best. Every bench row of tspckdff_1 passes on the extracted netlist with the coupling as drawn.
+     - medium
+     - None yet. A new column order is needed, in which each CLK gate's poly stops at the NMOS, the CLK gates lie apart from the gates of A, B and C, one low CLK wire runs between VSS and driven wires, and A, B and C cross on Metal2. The estimate for B in such an order is 0.19 to 0.24 fF at 25 sites, so the rule may have to be reviewed for cells whose nodes are kept.
+     - Project row clk_coupling_tspckdff_1, open in ``signoff/pending``.

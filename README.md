@@ -9,13 +9,13 @@ The cells built so far are listed below. The rest of the library (the converters
 | Cell | Function | Pins | Width (um) | Area (um2) |
 |---|---|---|---|---|
 | tspcdff_1 | conventional TSPC D flip-flop, rising edge | CLK D Q | 5.76 | 21.77 |
-| tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | @W@ | @A@ |
+| tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | 11.04 | 41.73 |
 
 tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
 
 The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
-tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
+tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). It occupies 79% of the area of sg13g2_dfrbp_1. It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing, and its first layout does not yet meet the CLK coupling rule (`signoff/pending`).
 
 ## 2 Views
 
@@ -99,15 +99,15 @@ The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18
 
 ## 6 Build times
 
-The stage minutes of the `.ci/run` of commit 7915d67 on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 alone.
+The stage minutes of the `.ci/run` of commit f331baa on a clean clone, limited to two cores (`taskset -c 2,3`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
 
 | Stage | Minutes |
 |---|---|
 | package check | 0.00 |
-| cells (CDL, layout, LEF) | 0.01 |
+| cells (CDL, layout, LEF) | 0.02 |
 | extract | 0.02 |
-| lib (three corners, 468 to 518 ngspice runs each) | 3.98 |
-| signoff run | 3.20 |
-| KLayout LVS | 0.06 |
-| own tests | 1.08 |
-| total | 8.35 |
+| lib (three corners, 468 to 518 ngspice runs each) | 3.73 |
+| signoff run, three faults included | 7.66 |
+| KLayout LVS | 0.14 |
+| own tests | 1.88 |
+| total | 13.47 |
