@@ -35,7 +35,7 @@ The first review of the architecture reported the findings below, each as a sche
      - Characterisation with 14 bisection steps and full tables takes about 640 transients per flip-flop and corner, which puts CI at 64 to 78 minutes against 60.
      - high
      - 10 bisection steps, each later point searching 100 ps around its neighbour, time steps bounded only near measured edges, the block built beside characterisation, and the minutes of every stage printed by ``.ci/run``.
-     - Stage minutes printed by ``.ci/run``. In step 2 a clean-clone run on two cores took 3.98 minutes to characterise tspcdff_1 at three corners and 8.35 minutes in all (README, section 6). The budget is checked again when tspckdffr_1 lands.
+     - Stage minutes printed by ``.ci/run``. In step 2 a clean-clone run on two cores took 3.98 minutes to characterise tspcdff_1 at three corners and 8.35 minutes in all. In step 3, with tspckdff_1's benches and faults added, the run of commit f331baa took 3.73 and 13.47 minutes (README, section 6). The budget is checked again when tspckdffr_1 lands.
    * - 5
      - The 10 nA hold sink is 0.83 times the real worst off-state current onto A and C (MP2 and MP4 at 0.84 um conduct 12 nA at ff, 125 C).
      - medium
