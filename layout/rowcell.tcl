@@ -106,6 +106,15 @@ proc rowcell::gate_edges {first gaps} {
 # Template and cell set-up
 # ----------------------------------------------------------------------------
 
+# The template and the build folder default to the project's, and the
+# environment variables TEMPLATE and BUILD override them. Returns the build
+# folder.
+proc rowcell::setup {root} {
+    set template [expr {[info exists ::env(TEMPLATE)] ? $::env(TEMPLATE) : [file join $root template sg13g2_row.tcl]}]
+    load_template $template
+    return [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $root build]}]
+}
+
 proc rowcell::load_template {path} {
     variable row
     if {![file readable $path]} {

@@ -10,9 +10,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout rowcell.tcl]
 
-set template [expr {[info exists ::env(TEMPLATE)] ? $::env(TEMPLATE) : [file join $root template sg13g2_row.tcl]}]
-set build    [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $root build]}]
-rowcell::load_template $template
+set build [rowcell::setup $root]
 upvar 0 rowcell::row row
 upvar 0 rowcell::rule rule
 
