@@ -44,59 +44,11 @@ if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
     fail "SIGNOFF_NETLIST is not set"
 }
 set path $env(SIGNOFF_NETLIST)
-if {[catch {open $path} channel]} {
-    fail "cannot read the netlist: $channel"
+if {[catch {netlist::subcircuit $path $cell} subcircuit]} {
+    fail $subcircuit
 }
-if {[catch {read $channel} text]} {
-    close $channel
-    fail "cannot read the netlist: $text"
-}
-close $channel
-
-# Subcircuit of the cell
-set body  {}
-set ports {}
-set inside 0
-set count 0
-if {[catch {netlist::lines $text} entries]} {
-    fail $entries
-}
-foreach entry $entries {
-    lassign $entry number line
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-        if {$inside} {
-            fail "line $number: subcircuit inside $cell"
-        }
-        if {[string equal -nocase [lindex $words 1] $cell]} {
-            set inside 1
-            incr count
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] < 0} {
-                    lappend ports [netlist::net $word]
-                }
-            }
-        }
-        continue
-    }
-    if {$first eq ".ends" && $inside} {
-        set inside 0
-        continue
-    }
-    if {$inside} {
-        lappend body [list $number $words]
-    }
-}
-if {$count == 0} {
-    fail "no subcircuit $cell in $path"
-}
-if {$count > 1} {
-    fail "$count subcircuits named $cell in $path"
-}
-if {$inside} {
-    fail "subcircuit $cell has no .ends"
-}
+set ports [dict get $subcircuit ports]
+set body  [dict get $subcircuit lines]
 
 # ============================================================================
 # Capacitance to CLK

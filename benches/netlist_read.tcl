@@ -45,3 +45,58 @@ proc netlist::number {word} {
 proc netlist::net {node} {
     regsub {__.*$} [string tolower $node] {}
 }
+
+# The ports and body lines of one subcircuit in a netlist file, as a dict of
+# ports (net names) and lines ({number words} each)
+proc netlist::subcircuit {path cell} {
+    if {[catch {open $path} channel]} {
+        return -code error "cannot read the netlist: $channel"
+    }
+    if {[catch {read $channel} text]} {
+        close $channel
+        return -code error "cannot read the netlist: $text"
+    }
+    close $channel
+
+    set body  {}
+    set ports {}
+    set inside 0
+    set count 0
+    foreach entry [lines $text] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$inside} {
+                return -code error "line $number: subcircuit inside $cell"
+            }
+            if {[string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                incr count
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        lappend ports [net $word]
+                    }
+                }
+            }
+            continue
+        }
+        if {$first eq ".ends" && $inside} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend body [list $number $words]
+        }
+    }
+    if {$count == 0} {
+        return -code error "no subcircuit $cell in $path"
+    }
+    if {$count > 1} {
+        return -code error "$count subcircuits named $cell in $path"
+    }
+    if {$inside} {
+        return -code error "subcircuit $cell has no .ends"
+    }
+    return [dict create ports $ports lines $body]
+}
