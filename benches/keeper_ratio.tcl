@@ -303,26 +303,9 @@ set folder $env(SIGNOFF_DIR)
 if {[catch {spice::prepare $folder} message]} {
     fail $message
 }
-set deck_path [file join $folder keeper_ratio.sp]
-set channel [open $deck_path w]
-puts -nonewline $channel $deck
-close $channel
-
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b keeper_ratio.sp 2>@1} output]
-cd $here
-set channel [open [file join $folder keeper_ratio.log] w]
-puts -nonewline $channel $output
-close $channel
-if {$status} {
-    fail "ngspice failed on $deck_path, see keeper_ratio.log"
+if {[catch {netlist::simulate $folder keeper_ratio $deck} values]} {
+    fail $values
 }
-set parsed [spice::parse $output]
-if {[llength [dict get $parsed errors]] > 0} {
-    fail "ngspice error on $deck_path: [lindex [dict get $parsed errors] 0]"
-}
-set values [dict get $parsed values]
 
 # ============================================================================
 # Figures

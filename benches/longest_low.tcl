@@ -7,6 +7,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char spice.tcl]
+source [file join $root benches netlist_read.tcl]
 
 proc fail {message} {
     puts stderr "longest_low.tcl: $message"
@@ -137,27 +138,10 @@ proc trial {low} {
     incr runs
     set name [format trial_%02d $runs]
     set folder $env(SIGNOFF_DIR)
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel [trial_deck $low]
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp 2>@1} output]
-    cd $here
-    set channel [open [file join $folder $name.log] w]
-    puts -nonewline $channel $output
-    close $channel
-
     set interval "[format %.4g [expr {$low * 1e9}]] ns"
-    if {$status} {
-        fail "ngspice failed on $name.sp ($interval), see $name.log"
+    if {[catch {netlist::simulate $folder $name [trial_deck $low] $interval} values]} {
+        fail $values
     }
-    set parsed [spice::parse $output]
-    if {[llength [dict get $parsed errors]] > 0} {
-        fail "ngspice error on $name.sp ($interval): [lindex [dict get $parsed errors] 0]"
-    }
-    set values [dict get $parsed values]
     foreach key {q_glitch_1ff_pct q_glitch_inv_pct q_glitch_pct} {
         if {![dict exists $values $key]} {
             fail "$name.sp ($interval): no value for $key, see $name.log"

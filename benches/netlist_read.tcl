@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# netlist_read.tcl    SPICE reading shared by the command benches
+# netlist_read.tcl    SPICE reading and runs for the command benches
 # ----------------------------------------------------------------------------
 
 namespace eval netlist {}
@@ -99,4 +99,35 @@ proc netlist::subcircuit {path cell} {
         return -code error "subcircuit $cell has no .ends"
     }
     return [dict create ports $ports lines $body]
+}
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+# Writes NAME.sp in folder, runs ngspice on it, keeps its output in NAME.log
+# and returns the values that spice::parse (char/spice.tcl) reads. A failed
+# run or an error line is an error, with what in brackets after the deck name.
+proc netlist::simulate {folder name text {what ""}} {
+    set label [expr {$what eq "" ? "$name.sp" : "$name.sp ($what)"}]
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $output
+    close $channel
+
+    if {$status} {
+        return -code error "ngspice failed on $label, see $name.log"
+    }
+    set parsed [spice::parse $output]
+    if {[llength [dict get $parsed errors]] > 0} {
+        return -code error "ngspice error on $label: [lindex [dict get $parsed errors] 0]"
+    }
+    return [dict get $parsed values]
 }
