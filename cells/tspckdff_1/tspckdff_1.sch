@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 50 120 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MP3
 l=0.13u
-w=0.84u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -352,8 +352,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -40 0 0 {name=l74 sig_type=std_logic lab=D}
-C {lab_pin.sym} 900 -90 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 10 0 1 {name=l76 sig_type=std_logic lab=k1p}
+C {lab_pin.sym} 900 -90 0 1 {name=l75 sig_type=std_logic lab=k1p}
+C {lab_pin.sym} 900 10 0 1 {name=l76 sig_type=std_logic lab=A}
 C {lab_pin.sym} 930 -40 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=MG1P0
 l=0.13u
@@ -364,8 +364,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 120 0 0 {name=l78 sig_type=std_logic lab=B}
-C {lab_pin.sym} 900 70 0 1 {name=l79 sig_type=std_logic lab=k1p}
-C {lab_pin.sym} 900 170 0 1 {name=l80 sig_type=std_logic lab=A}
+C {lab_pin.sym} 900 70 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 170 0 1 {name=l80 sig_type=std_logic lab=k1p}
 C {lab_pin.sym} 930 120 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 280 0 0 {name=MG1N0
 l=0.13u
@@ -400,8 +400,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 -40 0 0 {name=l90 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1120 -90 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 10 0 1 {name=l92 sig_type=std_logic lab=k2p}
+C {lab_pin.sym} 1120 -90 0 1 {name=l91 sig_type=std_logic lab=k2p}
+C {lab_pin.sym} 1120 10 0 1 {name=l92 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1150 -40 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=MG2P0
 l=0.13u
@@ -412,8 +412,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 120 0 0 {name=l94 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1120 70 0 1 {name=l95 sig_type=std_logic lab=k2p}
-C {lab_pin.sym} 1120 170 0 1 {name=l96 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1120 70 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 170 0 1 {name=l96 sig_type=std_logic lab=k2p}
 C {lab_pin.sym} 1150 120 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 280 0 0 {name=MG2N0
 l=0.13u
@@ -472,8 +472,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 280 0 0 {name=l114 sig_type=std_logic lab=C_N}
-C {lab_pin.sym} 1340 230 0 1 {name=l115 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1340 330 0 1 {name=l116 sig_type=std_logic lab=k3n}
+C {lab_pin.sym} 1340 230 0 1 {name=l115 sig_type=std_logic lab=k3n}
+C {lab_pin.sym} 1340 330 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 280 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -200 0 0 {name=MG3N1
 l=0.13u
@@ -484,6 +484,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1480 -200 0 0 {name=l118 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1560 -250 0 1 {name=l119 sig_type=std_logic lab=k3n}
-C {lab_pin.sym} 1560 -150 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 -250 0 1 {name=l119 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1560 -150 0 1 {name=l120 sig_type=std_logic lab=k3n}
 C {lab_pin.sym} 1590 -200 0 1 {name=l121 sig_type=std_logic lab=VSS}

@@ -14,9 +14,8 @@ set build [rowcell::setup $root]
 upvar 0 rowcell::row row
 upvar 0 rowcell::rule rule
 
-# 23 sites: the columns below with their contacts and two diffusion breaks
-# take exactly 11.04 um, 79% of sg13g2_dfrbp_1's area.
-set width [rowcell::begin tspckdff_1 23]
+set sites 25
+set width [rowcell::begin tspckdff_1 $sites]
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -26,7 +25,7 @@ set width [rowcell::begin tspckdff_1 23]
 array set device {
     MP1    0.84
     MP2    0.84
-    MP3    0.84
+    MP3    1.12
     MP4    0.84
     MP5    0.56
     MP7    0.15
@@ -55,41 +54,44 @@ array set device {
     MG3N1  0.15
 }
 
-# Gate columns, left to right. A dash is an empty place.
+# ----------------------------------------------------------------------------
+# Gate columns
+# ----------------------------------------------------------------------------
+
+# CLK runs along the channel on one poly line (the clock line) from column 1
+# to column 13. Every CLK gate meets it and no other gate crosses it, so CLK
+# has no Metal1 in the channel. A CLK gate sits beside a gate of A, B or C only
+# where a series stack puts it there.
 #
-#   column  PMOS    NMOS    gate        column  PMOS    NMOS    gate
-#   0       MP1     -       D           10      MP7     MN7     C
-#   1       MP2     MG1N1   CLK         11      MG3P1   MG3N1   CLK, B
-#   2       MG1P0   MG1N0   B           12      MG3P0   MG3N0   C_N
-#   3       MG1P1   MN1     D           13      -       MN4A    CLK
-#   4       -       MN2A    A           14      MP4     MN5A    B
-#   5       -       MN3A    CLK         15      -       MN5B    B
-#   6       MP3     MN3B    CLK         16      -       MN4B    CLK
-#   7       MG2P1   MN2B    A           17      MP5     MN6     C
-#   8       -       MG2N1   CLK         18      MP5     -       C
-#   9       MG2P0   MG2N0   C
-#
-# The NMOS row is broken after columns 9 and 12, the PMOS row after columns
-# 3, 9, 12 and 14. Where a column holds two gates, the poly is cut in the
-# channel and each part has a pad of its own.
+#   column  PMOS    NMOS    gate            column  PMOS    NMOS    gate
+#   0       MP1     -       D               10      -       MN4A    CLK
+#   1       MP2     MG1N1   CLK             11      -       MN5A    B
+#   2       MG1P1   MG1N0   D, B            12      -       MN5B    B
+#   3       MG1P0   MN1     B, D            13      MG3P1   MN4B    CLK
+#   4       MP3     MN3A    CLK             14      MG3P0   MG3N0   C_N
+#   5       MG2P1   MN2A    A               15      MP4     MG3N1   B
+#   6       MG2P0   MN2B    C, A            16      MP7     MN7     C
+#   7       -       MN3B    CLK             17      MP5     MN6     C
+#   8       -       MG2N0   C               18      MP5     -       C
+#   9       -       MG2N1   CLK
 set columns {
     {MP1   -}
     {MP2   MG1N1}
-    {MG1P0 MG1N0}
-    {MG1P1 MN1}
-    {-     MN2A}
-    {-     MN3A}
-    {MP3   MN3B}
-    {MG2P1 MN2B}
+    {MG1P1 MG1N0}
+    {MG1P0 MN1}
+    {MP3   MN3A}
+    {MG2P1 MN2A}
+    {MG2P0 MN2B}
+    {-     MN3B}
+    {-     MG2N0}
     {-     MG2N1}
-    {MG2P0 MG2N0}
-    {MP7   MN7}
-    {MG3P1 MG3N1}
-    {MG3P0 MG3N0}
     {-     MN4A}
-    {MP4   MN5A}
+    {-     MN5A}
     {-     MN5B}
-    {-     MN4B}
+    {MG3P1 MN4B}
+    {MG3P0 MG3N0}
+    {MP4   MG3N1}
+    {MP7   MN7}
     {MP5   MN6}
     {MP5   -}
 }
@@ -101,14 +103,8 @@ proc nwidth {k} {
     set ::device([lindex $::columns $k 1])
 }
 
-# ----------------------------------------------------------------------------
-# Columns
-# ----------------------------------------------------------------------------
-
 # Activ stays 0.18 um inside each side, so two cells abut with Act.b to spare.
-set edge    0.18
-set enclose $rule(active_on_cont)
-set open    $rule(poly_space)
+set edge $rule(poly_space)
 
 # gap across a diffusion break, with a contact on each side of it
 proc break_gap {left right} {
@@ -122,27 +118,55 @@ proc contacted {args} {
     rowcell::on_grid [tcl::mathfunc::max {*}[lmap pair $args {rowcell::contact_gap {*}$pair}]]
 }
 
+# A pad beside a contact that a wide device's diffusion covers moves away
+# from it by this much (Cnt.e).
+set away [expr {$rule(poly_to_active) + ($rule(cont) - $rule(gate_length)) / 2.0}]
+
+# Where a CLK gate and a gate of A, B or C share a stack node, the node is
+# widened, because their poly faces each other over the field.
+set stack_gap 0.41
+
+# MG2N0 lies between two CLK gates, so B and C both leave it on Metal2 and
+# its node to MG2N1 is widened to a second column.
+set jumper_gap 0.68
+
+# Two PMOS pads side by side over an open node, each moved off its gate by
+# the Cnt.e step, keep Gat.b between them.
+set pad_pair_gap [expr {2 * ($rule(cont) / 2.0 + $rule(poly_on_cont)) + $rule(poly_space) - $rule(gate_length)}]
+
+# MP1's pad is drawn to the left of its gate, so MP2 follows at Gat.b.
+set pad_half [expr {($rule(cont) + 2 * $rule(poly_on_cont) - $rule(gate_length)) / 2.0}]
+set first_gap $rule(poly_space)
+
+# MG1N0's pad sits low, just above MN1's diffusion, so its gate is short
+# beside MG1N1. MN1's drain contact moves out until the pad keeps Cnt.e and
+# Gat.d from that diffusion.
+set low_rise [expr {$rule(active_on_cont) + $rule(cont) + $rule(m1_endcap) + $rule(m1_space) - [nwidth 3]}]
+set corner_dx [expr {sqrt($rule(pcont_to_active) ** 2 - $low_rise ** 2)}]
+set a_n_extra [expr {ceil((max($corner_dx + ($rule(cont) - $rule(gate_length)) / 2.0, $pad_half + $rule(poly_to_active)) \
+                          + $rule(active_on_cont) - [rowcell::contact_clearance [nwidth 2]]) / $rule(grid)) * $rule(grid)}]
+
 set gaps [list \
-    $open \
-    [contacted [list [pwidth 1] [pwidth 2]]] \
-    [contacted [list [nwidth 2] [nwidth 3]]] \
-    [contacted [list [nwidth 3] [nwidth 4]]] \
-    [contacted [list [nwidth 4] [nwidth 5]]] \
-    [contacted [list [nwidth 5] [nwidth 6]]] \
-    [contacted [list [pwidth 6] [pwidth 7]] [list [nwidth 6] [nwidth 7]]] \
+    [expr {max($first_gap, $rule(poly_space))}] \
+    [expr {max($stack_gap, [contacted [list [pwidth 1] [pwidth 2]]])}] \
+    [expr {[contacted [list [nwidth 2] [nwidth 3]]] + $a_n_extra}] \
+    [break_gap [nwidth 3] [nwidth 4]] \
+    [expr {max($stack_gap, [contacted [list [pwidth 4] [pwidth 5]] [list [nwidth 4] [nwidth 5]]])}] \
+    [expr {max($pad_pair_gap, [contacted [list [nwidth 5] [nwidth 6]]])}] \
+    [expr {max($stack_gap, [contacted [list [nwidth 6] [nwidth 7]]])}] \
     [contacted [list [nwidth 7] [nwidth 8]]] \
-    $open \
-    [break_gap [nwidth 9] [nwidth 10]] \
-    [contacted [list [pwidth 10] [pwidth 11]] [list [nwidth 10] [nwidth 11]]] \
-    $open \
-    [break_gap [nwidth 12] [nwidth 13]] \
+    $jumper_gap \
+    [contacted [list [nwidth 9] [nwidth 10]]] \
+    [expr {max($stack_gap, [contacted [list [nwidth 10] [nwidth 11]]])}] \
+    [contacted [list [nwidth 11] [nwidth 12]]] \
+    [expr {max($stack_gap, [contacted [list [nwidth 12] [nwidth 13]]])}] \
     [contacted [list [nwidth 13] [nwidth 14]]] \
-    [contacted [list [nwidth 14] [nwidth 15]]] \
-    [contacted [list [nwidth 15] [nwidth 16]]] \
-    [contacted [list [nwidth 16] [nwidth 17]]] \
+    [expr {max($rule(poly_space) + 2 * $away, [contacted [list [pwidth 14] [pwidth 15]]])}] \
+    [expr {max([break_gap [nwidth 15] [nwidth 16]], [break_gap [pwidth 15] [pwidth 16]])}] \
+    [contacted [list [pwidth 16] [pwidth 17]] [list [nwidth 16] [nwidth 17]]] \
     [contacted [list [pwidth 17] [pwidth 18]]]]
 
-set first [expr {$edge + $enclose + $rule(cont) + [rowcell::contact_clearance [pwidth 0]]}]
+set first [expr {$edge + $rule(active_on_cont) + $rule(cont) + [rowcell::contact_clearance [pwidth 0]]}]
 set edges [rowcell::gate_edges $first $gaps]
 
 proc gx {k} {
@@ -150,6 +174,9 @@ proc gx {k} {
 }
 proc gate_right {k} {
     expr {[gx $k] + $::rule(gate_length)}
+}
+proc gate_centre {k} {
+    expr {[gx $k] + $::rule(gate_length) / 2.0}
 }
 
 # cut just right of gate k, and just left of gate k, for a device of the given width
@@ -160,8 +187,13 @@ proc before {k width} {
     expr {[gx $k] - [rowcell::contact_clearance $width] - $::rule(cont)}
 }
 
+set last_edge [expr {[after 18 [pwidth 18]] + $rule(cont) + $rule(active_on_cont) + $edge}]
+if {$last_edge > $width + 1e-6} {
+    error "tspckdff_1: the columns need [format %.3f $last_edge] um, more than $sites sites"
+}
+
 # ----------------------------------------------------------------------------
-# Rows
+# Rows and channel levels
 # ----------------------------------------------------------------------------
 
 # NMOS bottom: the NMOS gates keep clear of the tap's pSD band (pSD.j).
@@ -173,36 +205,26 @@ set n_cut    [expr {$n_bottom + $rule(active_on_cont)}]
 set p_cut    [expr {$p_top - $rule(active_on_cont) - $rule(cont)}]
 set top_end    [expr {$p_top + $rule(gate_endcap)}]
 set bottom_end [expr {$n_bottom - $rule(gate_endcap)}]
-
-# ----------------------------------------------------------------------------
-# Channel levels
-# ----------------------------------------------------------------------------
-
-# Wires and pads run on the Metal1 tracks where they can, so every Via1 and
-# pin lands on its own net's level. Poly crosses every level, so a gate
-# reaches its pad on any level, and Metal2 jumpers take a net past others.
-proc level {track} {
-    expr {[lindex [rowcell::crossing 0 $track] 1] - $::rule(m1_width) / 2.0}
-}
-set clk_low  [level 4]
-set clk_high [level 6]
-set a_level  [level 6]
-set b_level  [level 3]
-set b_right  [level 4]
-set c_level  [level 3]
-set d_level  [level 5]
-set q_track  5
-
-# C_N runs at M1.b above B, as far below CLK as that allows.
-set cn_level [expr {$b_right + $rule(m1_width) + $rule(m1_space)}]
-
-# B crosses stage 2 below CLK, just clear of the single NMOS cuts.
 set n_patch_top [expr {$n_cut + $rule(cont) + $rule(m1_endcap)}]
-set b_low       [expr {$n_patch_top + $rule(m1_space)}]
+set p_patch_bottom [expr {$p_cut - $rule(m1_endcap)}]
 
-proc top {y} {
-    expr {$y + $::rule(m1_width)}
+# Pad cuts: the lowest a pad can sit beside a device of the given width, and
+# the highest beside a PMOS of the given width (Cnt.e).
+proc n_pad_cut {width} {
+    expr {$::n_bottom + $width + $::rule(pcont_to_active)}
 }
+proc p_pad_cut {width} {
+    expr {$::p_top - $width - $::rule(pcont_to_active) - $::rule(cont)}
+}
+
+# The clock line clears the NMOS pads of the widest devices by Gat.b, and the
+# PMOS pads above it clear it by Gat.b in turn.
+set n_level     [n_pad_cut 0.84]
+set clock_low   [expr {$n_level + $rule(cont) + $rule(poly_on_cont) + $rule(poly_space)}]
+set clock_high  [expr {$clock_low + $rule(gate_length)}]
+set p_level_low [expr {$clock_high + $rule(poly_space) + $rule(poly_on_cont)}]
+set p_level     [expr {$p_level_low + $rule(cont) + $rule(m1_space)}]
+set low_level   [expr {$n_patch_top + $rule(m1_space)}]
 
 # ----------------------------------------------------------------------------
 # Row furniture
@@ -267,31 +289,37 @@ proc strip {type items} {
     }
 }
 
-# contact places, named by net
+# contact places, named by net and row
 set cut(vdd_left)  [before 0 [pwidth 0]]
-set cut(vss_left)  [before 1 [nwidth 1]]
 set cut(a_p)       [after 1 [pwidth 1]]
-set cut(a_n)       [after 2 [nwidth 2]]
 set cut(vdd_gi1)   [after 3 [pwidth 3]]
-set cut(vss_st2)   [after 3 [nwidth 3]]
-set cut(n2a)       [after 4 [nwidth 4]]
-set cut(b_st2)     [after 5 [nwidth 5]]
-set cut(n2b)       [after 6 [nwidth 6]]
-set cut(vdd_mp3)   [after 6 [pwidth 6]]
-set cut(vss_gi2)   [after 7 [nwidth 7]]
-set cut(b_gi2)     [after 9 [nwidth 9]]
-set cut(cn)        [before 10 [nwidth 10]]
-set cut(vdd_mp7)   [after 10 [pwidth 10]]
-set cut(c_gi3)     [after 12 [nwidth 12]]
-set cut(vss_st3)   [before 13 [nwidth 13]]
-set cut(n3a)       [after 13 [nwidth 13]]
-set cut(vdd_mp4)   [before 14 [pwidth 14]]
-set cut(c_st3)     [after 14 [nwidth 14]]
-set cut(n3b)       [after 15 [nwidth 15]]
-set cut(vss_mn6)   [after 16 [nwidth 16]]
-set cut(vdd_mp5)   [before 17 [pwidth 17]]
-set cut(q)         [after 17 [nwidth 17]]
+set cut(vdd_mp3)   [before 4 [pwidth 4]]
+set cut(b_p)       [after 4 [pwidth 4]]
+set cut(vdd_gi2)   [after 6 [pwidth 6]]
+set cut(vdd_gi3)   [before 13 [pwidth 13]]
+set cut(c_p)       [after 14 [pwidth 14]]
+set cut(vdd_mp4)   [after 15 [pwidth 15]]
+set cut(cn_p)      [before 16 [pwidth 16]]
+set cut(vdd_mp5)   [after 16 [pwidth 16]]
+set cut(q_p)       [after 17 [pwidth 17]]
 set cut(vdd_right) [after 18 [pwidth 18]]
+set cut(vss_left)  [before 1 [nwidth 1]]
+set cut(a_n)       [before 3 [nwidth 3]]
+set cut(vss_mn1)   [after 3 [nwidth 3]]
+set cut(b_n)       [before 4 [nwidth 4]]
+set cut(n2a)       [after 4 [nwidth 4]]
+set cut(vss_st2)   [after 5 [nwidth 5]]
+set cut(n2b)       [after 6 [nwidth 6]]
+set cut(b_gi2)     [after 7 [nwidth 7]]
+set cut(vss_gi2)   [after 9 [nwidth 9]]
+set cut(n3a)       [after 10 [nwidth 10]]
+set cut(c_st3)     [after 11 [nwidth 11]]
+set cut(n3b)       [after 12 [nwidth 12]]
+set cut(vss_st3)   [after 13 [nwidth 13]]
+set cut(c_gi3)     [after 15 [nwidth 15]]
+set cut(cn_n)      [before 16 [nwidth 16]]
+set cut(vss_out)   [after 16 [nwidth 16]]
+set cut(q_n)       [after 17 [nwidth 17]]
 
 proc g {k row} {
     list gate $k [expr {$row eq "p" ? [pwidth $k] : [nwidth $k]}]
@@ -301,40 +329,52 @@ proc c {name} {
 }
 set joined {open}
 
-strip ndiff [list [c vss_left] [g 1 n] $joined [g 2 n] [c a_n] [g 3 n] [c vss_st2] [g 4 n] [c n2a] \
-                 [g 5 n] [c b_st2] [g 6 n] [c n2b] [g 7 n] [c vss_gi2] [g 8 n] $joined [g 9 n] [c b_gi2]]
-strip ndiff [list [c cn] [g 10 n] [c vdd_mp7] [g 11 n] $joined [g 12 n] [c c_gi3]]
-strip ndiff [list [c vss_st3] [g 13 n] [c n3a] [g 14 n] [c c_st3] [g 15 n] [c n3b] [g 16 n] \
-                 [c vss_mn6] [g 17 n] [c q]]
+strip ndiff [list [c vss_left] [g 1 n] $joined [g 2 n] [c a_n] [g 3 n] [c vss_mn1]]
+strip ndiff [list [c b_n] [g 4 n] [c n2a] [g 5 n] [c vss_st2] [g 6 n] [c n2b] [g 7 n] [c b_gi2] \
+                 [g 8 n] $joined [g 9 n] [c vss_gi2] [g 10 n] [c n3a] [g 11 n] [c c_st3] [g 12 n] \
+                 [c n3b] [g 13 n] [c vss_st3] [g 14 n] $joined [g 15 n] [c c_gi3]]
+strip ndiff [list [c cn_n] [g 16 n] [c vss_out] [g 17 n] [c q_n]]
 
 strip pdiff [list [c vdd_left] [g 0 p] $joined [g 1 p] [c a_p] [g 2 p] $joined [g 3 p] [c vdd_gi1]]
-strip pdiff [list [c b_st2] [g 6 p] [c vdd_mp3] [g 7 p] $joined [g 9 p] [c b_gi2]]
-strip pdiff [list [c cn] [g 10 p] [c vdd_mp7] [g 11 p] $joined [g 12 p] [c c_gi3]]
-strip pdiff [list [c vdd_mp4] [g 14 p] [c c_st3]]
-strip pdiff [list [c vdd_mp5] [g 17 p] [c q] [g 18 p] [c vdd_right]]
+strip pdiff [list [c vdd_mp3] [g 4 p] [c b_p] [g 5 p] $joined [g 6 p] [c vdd_gi2]]
+strip pdiff [list [c vdd_gi3] [g 13 p] $joined [g 14 p] [c c_p] [g 15 p] [c vdd_mp4]]
+strip pdiff [list [c cn_p] [g 16 p] [c vdd_mp5] [g 17 p] [c q_p] [g 18 p] [c vdd_right]]
+
+# The VDD contacts either side of the NMOS break share one diffusion.
+rowcell::rect pdiff $cut(vdd_gi1) [expr {$p_top - $landing_height}] [expr {$cut(vdd_mp3) + $rule(cont)}] $p_top
 
 # ----------------------------------------------------------------------------
-# Gates and pads
+# Gates, pads and the clock line
 # ----------------------------------------------------------------------------
 
-# pad on gate k with its cut on the given level; a pad drawn to one side
-# keeps Gat.b from the neighbouring gate on the other
-proc pad {k y {side centre} {endcap along}} {
+proc top {y} {
+    expr {$y + $::rule(m1_width)}
+}
+
+# poly of gate k from y1 to y2
+proc piece {k y1 y2} {
+    rowcell::gate [gx $k] $y1 $y2
+}
+
+# Pad on gate k with its cut at y. The pad is moved by shift (um) from the
+# gate's centre, and its Metal1 has its end caps along the track, across it,
+# or both.
+# Returns the centre of the cut.
+proc pad {k y {shift 0} {endcap along}} {
     upvar 0 ::rule rule
     set size [expr {$rule(cont) + 2 * $rule(poly_on_cont)}]
-    switch -- $side {
-        left    { set x1 [expr {[gate_right $k] - $size}] }
-        right   { set x1 [gx $k] }
-        default { set x1 [expr {[gx $k] + ($rule(gate_length) - $size) / 2.0}] }
-    }
+    set x1 [expr {[gate_centre $k] + $shift - $size / 2.0}]
     set cutx [expr {$x1 + $rule(poly_on_cont)}]
     rowcell::polycut $cutx $y [gx $k] [gate_right $k]
     if {$endcap eq "along"} {
         rowcell::wire [expr {$cutx - $rule(m1_endcap)}] $y [expr {$cutx + $rule(cont) + $rule(m1_endcap)}] [top $y]
+    } elseif {$endcap eq "both"} {
+        rowcell::wire [expr {$cutx - $rule(m1_endcap)}] [expr {$y - $rule(m1_endcap)}] \
+            [expr {$cutx + $rule(cont) + $rule(m1_endcap)}] [expr {[top $y] + $rule(m1_endcap)}]
     } else {
         rowcell::wire $cutx [expr {$y - $rule(m1_endcap)}] [expr {$cutx + $rule(cont)}] [expr {[top $y] + $rule(m1_endcap)}]
     }
-    return $cutx
+    return [expr {$cutx + $rule(cont) / 2.0}]
 }
 proc pad_top {y} {
     expr {$y + $::rule(cont) + $::rule(poly_on_cont)}
@@ -343,45 +383,95 @@ proc pad_bottom {y} {
     expr {$y - $::rule(poly_on_cont)}
 }
 
-foreach k {1 2 3 6 7 9 10 12 14 17} {
-    rowcell::gate [gx $k] $bottom_end $top_end
+# Metal2 tracks
+proc column {k} {
+    lindex [rowcell::crossing $k 0] 0
 }
-foreach {k y} [list 4 $a_level 5 $clk_low 8 $clk_high 13 [level 5] 15 $b_right 16 $clk_high] {
-    rowcell::gate [gx $k] $bottom_end [pad_top $y]
-}
-foreach {k y} [list 0 $d_level 11 $clk_high] {
-    rowcell::gate [gx $k] [pad_bottom $y] $top_end
-}
-rowcell::gate [gx 11] $bottom_end [pad_top $b_right]
 
-set pad(d0)   [pad 0 $d_level left]
-set pad(clk1) [pad 1 $clk_low right]
-set pad(b2)   [pad 2 $b_level]
-set pad(d3)   [pad 3 $d_level]
-set pad(a4)   [pad 4 $a_level]
-set pad(clk5) [pad 5 $clk_low]
-set pad(a7)   [pad 7 [level 5]]
-set pad(clk8) [pad 8 $clk_low left]
-set pad(clk8h) [pad 8 $clk_high left]
-set pad(c10)  [pad 10 $c_level]
-set pad(b11)  [pad 11 $b_right left]
-set pad(clk11) [pad 11 $clk_high left]
-set pad(cn12) [pad 12 $cn_level right]
-set pad(clk13) [pad 13 [level 5]]
-set pad(b14)  [pad 14 $b_right]
-set pad(b15)  [pad 15 $b_right]
-set pad(clk16) [pad 16 $clk_high]
-# its Metal1 keeps M1.b from Q's strap
-set pad(c17)  [pad 17 $b_right left across]
+# Two NMOS gates of one net joined just above their diffusion, with a single
+# pad at x. A pad faces the clock line at Gat.b, so the join itself stays low.
+proc bridge_pad {left right x} {
+    upvar 0 ::rule rule
+    set low [pad_bottom $::n_level]
+    foreach k [list $left $right] {
+        piece $k $::bottom_end [expr {$low + $rule(gate_length)}]
+    }
+    rowcell::rect poly [gx $left] $low [gate_right $right] [expr {$low + $rule(gate_length)}]
+    set cutx [expr {$x - $rule(cont) / 2.0}]
+    rowcell::polycut $cutx $::n_level $cutx [expr {$cutx + $rule(cont)}]
+    rowcell::wire [expr {$cutx - $rule(m1_endcap)}] $::n_level [expr {$cutx + $rule(cont) + $rule(m1_endcap)}] [top $::n_level]
+    return $x
+}
 
-# Poly joins: MN3A to MN3B and MP5's fingers at the bottom of the CLK pads,
-# and the two C gates across the diffusion break on track 5.
-set join_low [pad_bottom $clk_low]
-rowcell::rect poly [gate_right 5] $join_low [gx 6] [expr {$join_low + $rule(gate_length)}]
-rowcell::rect poly [gate_right 17] $join_low [gx 18] [expr {$join_low + $rule(gate_length)}]
-rowcell::gate [gx 18] $join_low $top_end
-set join_c [expr {[lindex [rowcell::crossing 0 5] 1] - $rule(gate_length) / 2.0}]
-rowcell::rect poly [gate_right 9] $join_c [gx 10] [expr {$join_c + $rule(gate_length)}]
+# Clock line. From MN4A on, no PMOS pad lies above it, so it rises away from
+# the pad of MN5A and MN5B by one gate length.
+set clock_rise $rule(gate_length)
+rowcell::rect poly [gx 1] $clock_low [gate_right 10] $clock_high
+rowcell::rect poly [gx 10] [expr {$clock_low + $clock_rise}] [gate_right 13] [expr {$clock_high + $clock_rise}]
+
+# CLK gates
+foreach k {1 4 13} {
+    piece $k $bottom_end $top_end
+}
+foreach k {7 9} {
+    piece $k $bottom_end $clock_high
+}
+piece 10 $bottom_end [expr {$clock_high + $clock_rise}]
+
+# CLK pin pad on MP2's gate, on its track
+set clk_track 5
+set clk_cut [expr {[lindex [rowcell::crossing 0 $clk_track] 1] - $rule(cont) / 2.0}]
+# MP1's gate passes the pin pad of MP2 at Gat.b.
+set pad(clk) [pad 1 $clk_cut [expr {[gate_right 0] + $rule(poly_space) + $rule(cont) / 2.0 + $rule(poly_on_cont) - [gate_centre 1]}]]
+
+# D: MP1 left of the clock line, MN1 below it and MG1P1 above it
+set d0_cut  [expr {$n_level + $rule(poly_on_cont)}]
+set pad(d0) [pad 0 $d0_cut -$pad_half]
+piece 0 [pad_bottom $d0_cut] $top_end
+set pad(d3) [pad 3 $n_level]
+piece 3 $bottom_end [pad_top $n_level]
+set pad(d2) [pad 2 $p_level_low $away]
+piece 2 [pad_bottom $p_level_low] $top_end
+
+# B in the first stage: MG1N0 below MN1's diffusion, MG1P0 above the clock line
+set b2_cut  $low_level
+set pad(b2) [pad 2 $b2_cut]
+piece 2 $bottom_end [pad_top $b2_cut]
+set pad(b3) [pad 3 $p_level_low $away]
+piece 3 [pad_bottom $p_level_low] $top_end
+
+# A: MN2A and MN2B share one poly pad, MG2P1 has its own above the line.
+set a_column [column 8]
+# MG2P1's pad keeps M1.b from B's rise at MP3's drain and Gat.b from MG2P0,
+# and its Metal1 is square for the least area with A's landing.
+set a5_shift [expr {[gx 6] - $rule(poly_space) - $rule(cont) / 2.0 - $rule(poly_on_cont) - [gate_centre 5]}]
+set pad(a5p) [pad 5 $p_level_low $a5_shift both]
+piece 5 [pad_bottom $p_level_low] $top_end
+set pad(a5n) [bridge_pad 5 6 $a_column]
+
+# C: MG2P0 above the line, MG2N0 below it
+set pad(c6) [pad 6 $p_level_low [expr {2 * $away + $rule(m1_space) - $rule(cont)}]]
+piece 6 [pad_bottom $p_level_low] $top_end
+set pad(c8) [pad 8 $low_level $away]
+piece 8 $bottom_end [pad_top $low_level]
+
+# B in the third stage: MN5A and MN5B share one poly pad.
+set pad(b11) [bridge_pad 11 12 [column 15]]
+
+# right of the clock line: C_N, B and C on full columns
+piece 14 $bottom_end $top_end
+piece 15 $bottom_end $top_end
+piece 16 $bottom_end $top_end
+piece 17 $bottom_end $top_end
+set mp5_join [expr {$p_top - [pwidth 17] - $rule(poly_to_active) - $rule(gate_length)}]
+piece 18 $mp5_join $top_end
+rowcell::rect poly [gate_right 16] $mp5_join [gx 18] [expr {$mp5_join + $rule(gate_length)}]
+
+# pads right of the clock line
+set pad(b15) [pad 15 [p_pad_cut [pwidth 15]]]
+set cn_cut [expr {$n_level + $rule(cont) + $rule(m1_space)}]
+set pad(cn14) [pad 14 $cn_cut]
+set pad(c16) [pad 16 $b2_cut -$away]
 
 # ----------------------------------------------------------------------------
 # Diffusion contacts and supply straps
@@ -391,152 +481,170 @@ foreach name [array names cut] {
     set x $cut($name)
     if {[string match vdd* $name]} {
         rowcell::cut pdc $x $p_cut
-        rowcell::strap $x [expr {$p_cut - $rule(m1_endcap)}] $row(vdd_rail_y)
+        rowcell::strap $x $p_patch_bottom $row(vdd_rail_y)
     } elseif {[string match vss* $name]} {
         rowcell::cut ndc $x $n_cut
-        rowcell::strap $x $row(vss_rail_y) [expr {$n_cut + $rule(cont) + $rule(m1_endcap)}]
+        rowcell::strap $x $row(vss_rail_y) $n_patch_top
     }
 }
-# MP7's VDD and MN7's VSS share a place
-rowcell::cut ndc $cut(vdd_mp7) $n_cut
-rowcell::strap $cut(vdd_mp7) $row(vss_rail_y) $n_patch_top
 
-# signal contacts: NMOS, PMOS or both
-foreach {name rows} {a_p p a_n n b_st2 np b_gi2 np cn np c_gi3 np c_st3 np q np} {
+# signal contacts with their patches
+foreach {name kind} {a_p pdc b_p pdc c_p pdc q_p pdc cn_p pdc a_n ndc b_n ndc b_gi2 ndc c_st3 ndc c_gi3 ndc q_n ndc cn_n ndc} {
     set x $cut($name)
-    if {[string first n $rows] >= 0} {
+    if {$kind eq "ndc"} {
         rowcell::cut ndc $x $n_cut
         rowcell::strap $x [expr {$n_cut - $rule(m1_endcap)}] $n_patch_top
-    }
-    if {[string first p $rows] >= 0} {
-        rowcell::cut pdc $x $p_cut
-        rowcell::strap $x [expr {$p_cut - $rule(m1_endcap)}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Metal2 jumpers
-# ----------------------------------------------------------------------------
-
-# Via1 with its Metal1 landing at each track, Metal2 between them
-proc jumper {column tracks} {
-    upvar 0 ::rule rule
-    set half [expr {$rule(via1) / 2.0 + $rule(m2_on_via1)}]
-    set ys {}
-    foreach track $tracks {
-        lassign [rowcell::crossing $column $track] x y
-        rowcell::wire {*}[rowcell::landing $column $track]
-        rowcell::rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        lappend ys $y
-    }
-    set reach [expr {$half + $rule(m2_endcap_via1)}]
-    rowcell::rect m2 [expr {$x - $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
-        [expr {$x + $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
-    return $x
-}
-
-# Column numbers are Metal2 tracks. D, CLK and Q keep theirs and the ones
-# beside them free.
-set track(a)  3
-set track(b)  6
-set track(b2) 11
-set track(cn) 12
-set track(c)  15
-set track(c2) 18
-# D keeps one column, because the next one lies beside A's jumper.
-set pin_track(d)   {1}
-set pin_track(clk) {8 9}
-set pin_track(q)   {21 22}
-
-set via_n 2
-set via_p 7
-set x_a  [jumper $track(a)  [list $via_n 6]]
-set x_b  [jumper $track(b)  [list 3 $via_p]]
-set x_b2 [jumper $track(b2) [list $via_n 4 $via_p]]
-set x_cn [jumper $track(cn) [list $via_n 5 $via_p]]
-set x_c  [jumper $track(c)  [list 3 $via_p]]
-set x_c2 [jumper $track(c2) [list 3 $via_p]]
-
-# contact to landing, on the contact's side of the channel
-proc to_landing {name column track} {
-    upvar 0 ::rule rule
-    lassign [rowcell::landing $column $track] x1 y1 x2 y2
-    set x $::cut($name)
-    if {$track == $::via_p} {
-        set y2 [expr {$::p_cut + $rule(cont) + $rule(m1_endcap)}]
     } else {
-        set y1 [expr {$::n_cut - $rule(m1_endcap)}]
+        rowcell::cut pdc $x $p_cut
+        rowcell::strap $x $p_patch_bottom [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
     }
-    rowcell::wire [expr {min($x1, $x)}] $y1 [expr {max($x2, $x + $rule(cont))}] $y2
 }
-to_landing a_n   $track(a)  $via_n
-to_landing b_st2 $track(b)  $via_p
-to_landing b_gi2 $track(b2) $via_n
-to_landing b_gi2 $track(b2) $via_p
-to_landing cn    $track(cn) $via_n
-to_landing cn    $track(cn) $via_p
-to_landing c_gi3 $track(c)  $via_p
-to_landing c_st3 $track(c2) $via_p
 
 # ----------------------------------------------------------------------------
 # Signal wiring
 # ----------------------------------------------------------------------------
 
-proc right_of {cutx} {
-    expr {$cutx + $::rule(cont) + $::rule(m1_endcap)}
+# Levels: n_level for NMOS pads, p_level_low for PMOS pads, and one more
+# wire above the clock line that clears a pad's end caps on the level below.
+set wire_high [expr {$p_level_low + $rule(cont) + $rule(m1_endcap) + $rule(m1_space)}]
+proc mid {y} {
+    expr {$y + $::rule(m1_width) / 2.0}
 }
-proc left_of {cutx} {
-    expr {$cutx - $::rule(m1_endcap)}
+set y_low   [mid $low_level]
+# a Via1 on the low level keeps its landing M1.b above the contact patches
+set y_lowvia [expr {$low_level + $rule(via1) / 2.0 + $rule(m1_on_via1)}]
+set y_n     [mid $n_level]
+set y_pl    [mid $p_level_low]
+set y_ph    [mid $wire_high]
+set y_ncut  [expr {$n_cut + $rule(cont) / 2.0}]
+set y_pcut  [expr {$p_cut + $rule(cont) / 2.0}]
+
+proc hwire {x1 x2 y} {
+    rowcell::wire $x1 [expr {$y - $::rule(m1_width) / 2.0}] $x2 [expr {$y + $::rule(m1_width) / 2.0}]
+}
+proc vwire {x y1 y2} {
+    rowcell::wire [expr {$x - $::rule(m1_width) / 2.0}] $y1 [expr {$x + $::rule(m1_width) / 2.0}] $y2
 }
 
-# A: MP2's drain down to its level, MN1's drain by Metal2
-# MN2B's pad sits one level down, clear of MP3's diffusion (Cnt.e).
-rowcell::strap $cut(a_p) $a_level $p_cut
-lassign [rowcell::landing $track(a) 6] - y1 x2 y2
-rowcell::wire $cut(a_p) $y1 $x2 $y2
-rowcell::wire $cut(a_p) $a_level [expr {$pad(a7) + $rule(cont)}] [top $a_level]
-rowcell::wire $pad(a7) [level 5] [expr {$pad(a7) + $rule(cont)}] [top $a_level]
-
-# B: GI1's gates to stage 2 on track 3, stage 2 to GI2 below CLK, and on
-# to stage 3 on track 4
-rowcell::wire [left_of $pad(b2)] $b_level [expr {$cut(b_st2) + $rule(cont)}] [top $b_level]
-rowcell::strap $cut(b_st2) $n_patch_top [top $b_level]
-lassign [rowcell::landing $track(b) 3] x1 y1 - y2
-rowcell::wire $x1 $y1 [expr {$cut(b_st2) + $rule(cont)}] $y2
-rowcell::wire $cut(b_st2) $b_low [expr {$cut(b_gi2) + $rule(cont)}] [top $b_low]
-rowcell::strap $cut(b_gi2) $n_patch_top [top $b_low]
-rowcell::wire [lindex [rowcell::landing $track(b2) 4] 0] $b_right [right_of $pad(b15)] [top $b_right]
-
-# C: GI2's gates and GI3's and stage 3's drains on track 3, up to MP5 and MN6
-rowcell::wire [left_of $pad(c10)] $c_level [expr {$pad(c17) + $rule(cont)}] [top $c_level]
-foreach name {c_gi3 c_st3} {
-    rowcell::strap $cut($name) $n_patch_top [top $c_level]
+# Via1 with its landing at each y on the Metal2 track through x, Metal2
+# between them
+proc jumper {x ys} {
+    upvar 0 ::rule rule
+    set half [expr {$rule(via1) / 2.0}]
+    set along  [expr {$half + $rule(m1_endcap_via1)}]
+    set across [expr {$half + $rule(m1_on_via1)}]
+    set m2 [expr {$half + $rule(m2_on_via1)}]
+    foreach y $ys {
+        rowcell::wire [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+        rowcell::rect via1 [expr {$x - $m2}] [expr {$y - $m2}] [expr {$x + $m2}] [expr {$y + $m2}]
+    }
+    set reach [expr {$half + $rule(m2_endcap_via1)}]
+    rowcell::rect m2 [expr {$x - $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
+        [expr {$x + $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
 }
-rowcell::wire $pad(c17) $c_level [expr {$pad(c17) + $rule(cont)}] [top $b_right]
+set landing_half   [expr {$rule(via1) / 2.0 + $rule(m1_endcap_via1)}]
+set landing_across [expr {$rule(via1) / 2.0 + $rule(m1_on_via1)}]
 
-# C_N
-rowcell::wire $x_cn $cn_level [right_of $pad(cn12)] [top $cn_level]
+proc cx {name} {
+    expr {$::cut($name) + $::rule(cont) / 2.0}
+}
+proc cright {name} {
+    expr {$::cut($name) + $::rule(cont)}
+}
 
-# CLK: track 4 to MN2B's neighbour, up its gate, track 6 to MN4B
-rowcell::wire [left_of $pad(clk1)] $clk_low [right_of $pad(clk8)] [top $clk_low]
-rowcell::wire [left_of $pad(clk8h)] $clk_high [right_of $pad(clk16)] [top $clk_high]
-rowcell::wire $pad(clk13) [level 5] [expr {$pad(clk13) + $rule(cont)}] [top $clk_high]
+# D: MP1's pad to MN1's along one wire, up to MG1P1 across the clock line
+set d_y [mid $d0_cut]
+hwire [expr {$pad(d0) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$pad(d3) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $d_y
+vwire $pad(d2) [expr {$d_y - $rule(m1_width) / 2.0}] [top $p_level_low]
 
-# D
-rowcell::wire [lindex [rowcell::landing 1 5] 0] $d_level [right_of $pad(d3)] [top $d_level]
+# The D wire is widened under the pin up to MG1P1's rise, so no notch is left
+# between them.
+lassign [rowcell::landing 4 4] - - d_pin_right d_pin_top
+rowcell::wire [expr {$pad(d2) - $rule(m1_width) / 2.0}] [expr {$d_y - $rule(m1_width) / 2.0}] $d_pin_right $d_pin_top
+
+# A: both contacts of the first stage, over the upper level to column 6,
+# down and under MN3A to the shared pad of MN2A and MN2B, and up to MG2P1
+set a_up   [column 3]
+set a_down [column 6]
+set a_gate [column 8]
+rowcell::wire [expr {$a_up - $landing_half}] [expr {$n_cut - $rule(m1_endcap)}] [cright a_n] $n_patch_top
+jumper $a_up [list $y_ncut $y_ph]
+rowcell::wire $cut(a_p) [expr {$y_ph - $landing_across}] [expr {$a_up + $landing_half}] [expr {$y_ph + $landing_across}]
+vwire [cx a_p] [expr {$y_ph - $rule(m1_width) / 2.0}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
+hwire $cut(a_p) [expr {$a_down + $landing_half}] $y_ph
+jumper $a_down [list $y_ph $y_n]
+hwire [expr {$a_down - $landing_half}] [expr {$pad(a5n) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $y_n
+jumper $a_gate [list $y_n $y_pl]
+
+# B: MG1N0 to the left stage 2 contact under the clock line, MG1P0 over it,
+# MP3's drain, then the upper level to the right
+set b_up [column 5]
+hwire [expr {$pad(b2) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [cright b_n] $y_low
+vwire [cx b_n] $n_cut [expr {$y_low + $rule(m1_width) / 2.0}]
+jumper $b_up [list $y_lowvia $y_pl]
+hwire [expr {$pad(b3) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [cright b_p] $y_pl
+vwire [cx b_p] [expr {$y_pl - $rule(m1_width) / 2.0}] $p_cut
+hwire $cut(b_p) [gate_centre 15] $y_ph
+
+# B between MN3B and MG2N0, and the shared pad of MN5A and MN5B
+set b_mid [column 11]
+rowcell::wire $cut(b_gi2) [expr {$n_cut - $rule(m1_endcap)}] [expr {$b_mid + $landing_half}] $n_patch_top
+jumper $b_mid [list $y_ncut $y_ph]
+jumper [column 15] [list $y_n $y_ph]
+set least_along [expr {ceil($rule(m1_area) / $rule(m1_width) / $rule(grid) / 2.0) * $rule(grid)}]
+hwire [expr {[column 15] - $least_along}] [expr {[column 15] + $least_along}] $y_n
+
+# C: MG2P0's pad along the lower level, MG2N0 and the stage 3 contact below
+set c_gate [column 12]
+hwire [expr {$pad(c8) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$c_gate + $landing_half}] $y_low
+jumper $c_gate [list $y_lowvia $y_pl]
+set c_st3 [column 16]
+vwire [cx c_st3] $n_cut $y_low
+rowcell::wire [expr {[cx c_st3] - $rule(m1_width) / 2.0}] [expr {$y_lowvia - $landing_across}] \
+    [expr {$c_st3 + $landing_half}] [expr {$y_lowvia + $landing_across}]
+jumper $c_st3 [list $y_lowvia $y_pl]
+hwire [expr {$pad(c6) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {[column 18] + $landing_half}] $y_pl
+
+# C beside the end of the clock line: MG3P0's and MG3N1's contacts, and the
+# output stage under C_N's jumper. C drops to a wire just below n_level, so
+# that C_N passes between it and MP4's pad.
+set c_end [column 18]
+set y_cdrop [expr {$cn_cut - $rule(m1_space) - ($rule(via1) / 2.0 + $rule(m1_on_via1))}]
+jumper $c_end [list $y_cdrop $y_pl $y_pcut]
+rowcell::wire $c_end $p_patch_bottom [cright c_p] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
+hwire [expr {$c_end - $landing_half}] [cright c_gi3] $y_cdrop
+vwire [cx c_gi3] [expr {$n_cut - $rule(m1_endcap)}] [expr {$y_cdrop + $rule(m1_width) / 2.0}]
+hwire $cut(c_gi3) [expr {$pad(c16) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $y_low
+
+# B down to MP4's pad
+vwire $pad(b15) [p_pad_cut [pwidth 15]] [expr {$y_ph + $rule(m1_width) / 2.0}]
+
+# C_N from MG3P0 and MG3N0 to MP7 and MN7
+set y_cn [mid $cn_cut]
+set cn_link [column 21]
+hwire [expr {$pad(cn14) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$cn_link + $landing_half}] $y_cn
+jumper $cn_link [list $y_ncut $y_cn $y_pcut]
+
+# MN7's drain patch is widened to the least Metal1 area, and MP7's reaches
+# down to it.
+set cn_wide [expr {ceil($rule(m1_area) / ($n_patch_top - $n_cut + $rule(m1_endcap)) / $rule(grid) / 2.0) * $rule(grid)}]
+rowcell::wire [expr {$cn_link - $cn_wide}] [expr {$n_cut - $rule(m1_endcap)}] [expr {$cn_link + $cn_wide}] $n_patch_top
+set cn_least [expr {$p_patch_bottom - ceil($rule(m1_area) / $rule(cont) / $rule(grid)) * $rule(grid) + $landing_height}]
+rowcell::strap $cut(cn_p) $cn_least $p_patch_bottom
 
 # Q
-rowcell::strap $cut(q) [expr {$n_cut - $rule(m1_endcap)}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
+rowcell::strap $cut(q_p) [expr {$n_cut - $rule(m1_endcap)}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
 
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
-
-set d_pad   [rowcell::landing {*}$pin_track(d) 5]
-set clk_pad [rowcell::span [rowcell::landing [lindex $pin_track(clk) 0] 4] [rowcell::landing [lindex $pin_track(clk) 1] 4]]
-set q_pad   [rowcell::span [rowcell::landing [lindex $pin_track(q) 0] $q_track] [rowcell::landing [lindex $pin_track(q) 1] $q_track]]
-foreach shape [list $d_pad $clk_pad $q_pad] {
+set clk_pad [rowcell::span [rowcell::landing 1 $clk_track] [rowcell::landing 2 $clk_track]]
+lset clk_pad 2 [expr {max([lindex $clk_pad 2], $pad(clk) + $rule(cont) / 2.0 + $rule(m1_endcap))}]
+set d_pad   [rowcell::landing 4 4]
+set q_track 5
+set q_pad   [rowcell::span [rowcell::landing 23 $q_track] [rowcell::landing 24 $q_track]]
+foreach shape [list $clk_pad $d_pad $q_pad] {
     rowcell::wire {*}$shape
 }
 rowcell::pin CLK 1 input  signal {*}$clk_pad
@@ -548,17 +656,13 @@ rowcell::supply_ports 4
 # Inner nodes
 # ----------------------------------------------------------------------------
 
-set half [expr {$rule(cont) / 2.0}]
-proc mid {y} {
-    expr {$y + $::rule(m1_width) / 2.0}
-}
-rowcell::netlabel A   [expr {$cut(a_p) + $half}] [mid $a_level]
-rowcell::netlabel B   [expr {$cut(b_st2) + $half}] [mid $b_level]
-rowcell::netlabel C   [expr {$cut(c_gi3) + $half}] [mid $c_level]
-rowcell::netlabel C_N [expr {$x_cn}] [mid $cn_level]
+rowcell::netlabel A   [expr {($a_up + $a_down) / 2.0}] $y_ph
+rowcell::netlabel B   [expr {($b_mid + [column 15]) / 2.0}] $y_ph
+rowcell::netlabel C   [expr {($c_gate + $c_st3) / 2.0}] $y_pl
+rowcell::netlabel C_N [expr {($pad(cn14) + $cn_link) / 2.0}] $y_cn
 
-# The stage middle nodes get a patch below B's and C's wires, so it is
-# widened rather than lengthened to the least Metal1 area.
+# The stage middle nodes get a patch that is widened rather than lengthened
+# to the least Metal1 area, because wires pass above them.
 proc low_patch {name x} {
     upvar 0 ::rule rule
     rowcell::cut ndc $x $::n_cut
@@ -572,6 +676,11 @@ proc low_patch {name x} {
 foreach name {n2a n2b n3a n3b} {
     low_patch $name $cut($name)
 }
+
+puts "GATES [lmap e $edges {format %.3f $e}]"
+foreach n [lsort [array names cut]] { puts "CUT $n [format %.3f $cut($n)]" }
+foreach n [lsort [array names pad]] { puts "PAD $n [format %.3f $pad($n)]" }
+puts "LEVELS n $n_level clock $clock_low $clock_high plow $p_level_low p $p_level low $low_level"
 
 rowcell::finish $build
 quit -noprompt
