@@ -122,12 +122,14 @@ proc contacted {args} {
 # from it by this much (Cnt.e).
 set away [expr {$rule(poly_to_active) + ($rule(cont) - $rule(gate_length)) / 2.0}]
 
-# Where a CLK gate and a gate of A, B or C share a stack node, the node is
-# widened, because their poly faces each other over the field.
-set stack_gap 0.41
+# A contacted node between a CLK gate and a gate of A, B or C is as wide as
+# a narrow device's contacted node, which also puts the Metal2 jumpers of
+# C_N and the output stage on their tracks (checked below).
+set stack_gap [rowcell::contact_gap 0.84 0.15]
 
-# MG2N0 lies between two CLK gates, so B and C both leave it on Metal2 and
-# its node to MG2N1 is widened to a second column.
+# MG2N0 lies between two CLK gates, so B and C leave it on Metal2 on two
+# neighbouring tracks. Its node to MG2N1 is widened until MG2N1's gate lies
+# beyond the landing on the second track (checked below).
 set jumper_gap 0.68
 
 # Two PMOS pads side by side over an open node, each moved off its gate by
@@ -545,6 +547,13 @@ proc jumper {x ys} {
 set landing_half   [expr {$rule(via1) / 2.0 + $rule(m1_endcap_via1)}]
 set landing_across [expr {$rule(via1) / 2.0 + $rule(m1_on_via1)}]
 
+# C's jumper beside MG2N1 and C_N's beside MP7 must stay clear of those gates.
+foreach {k track} {9 12 16 21} {
+    if {[gx $k] < [column $track] + $landing_half - 1e-6} {
+        error "tspckdff_1: the landing on track $track reaches gate $k"
+    }
+}
+
 proc cx {name} {
     expr {$::cut($name) + $::rule(cont) / 2.0}
 }
@@ -676,11 +685,6 @@ proc low_patch {name x} {
 foreach name {n2a n2b n3a n3b} {
     low_patch $name $cut($name)
 }
-
-puts "GATES [lmap e $edges {format %.3f $e}]"
-foreach n [lsort [array names cut]] { puts "CUT $n [format %.3f $cut($n)]" }
-foreach n [lsort [array names pad]] { puts "PAD $n [format %.3f $pad($n)]" }
-puts "LEVELS n $n_level clock $clock_low $clock_high plow $p_level_low p $p_level low $low_level"
 
 rowcell::finish $build
 quit -noprompt
