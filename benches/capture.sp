@@ -29,10 +29,12 @@ vsupply  vdd  0  {vdd}
 .param ramp_slow    = {slow_slew/0.6}
 .param ramp_data    = {20p/0.6}
 
+* ngspice takes a pulse width of 0 as the whole run, which turns a triangle
+* clock into a sawtooth, so each width is kept to at least 1 fs.
 vclk_sharp  clk_sharp  0  pulse(0 {vdd} {t0 - ramp_sharp/2} {ramp_sharp} {ramp_sharp}
-+                               {clock_period/2 - ramp_sharp} {clock_period})
++                               {max(clock_period/2 - ramp_sharp, 1f)} {clock_period})
 vclk_slow   clk_slow   0  pulse(0 {vdd} {t0 - ramp_slow/2} {ramp_slow} {ramp_slow}
-+                               {clock_period/2 - ramp_slow} {clock_period})
++                               {max(clock_period/2 - ramp_slow, 1f)} {clock_period})
 
 * ----------------------------------------------------------------------------
 * Data

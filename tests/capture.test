@@ -194,6 +194,47 @@ test capture-2ghz-3 {a 500 ps slew that does not fit in a 500 ps period does not
 } -result 1
 
 # ============================================================================
+# Triangle clock
+# ============================================================================
+
+# The slow clock after edge 6 (1 ns + 6 periods) at its top, halfway down and
+# where the next ramp starts, and the 20% to 80% times of that edge's ramps
+proc slow_clock_reads {period slew} {
+    set ramp [expr {$slew / 0.6}]
+    set edge [expr {1e-9 + 6 * $period}]
+    list \
+        ".meas tran slow_top  find v(clk_slow) at=[expr {$edge + $ramp / 2}]" \
+        ".meas tran slow_half find v(clk_slow) at=[expr {$edge + $period / 2}]" \
+        ".meas tran slow_end  find v(clk_slow) at=[expr {$edge + $period - $ramp / 2}]" \
+        ".meas tran slow_rise trig v(clk_slow) val=0.24 rise=7 targ v(clk_slow) val=0.96 rise=7" \
+        ".meas tran slow_fall trig v(clk_slow) val=0.96 fall=7 targ v(clk_slow) val=0.24 fall=7"
+}
+
+proc slow_clock {figures slew} {
+    list [near $figures slow_top 1.2 0.012] [near $figures slow_half 0.6 0.012] \
+        [near $figures slow_end 0 0.012] [near $figures slow_rise $slew 0.5e-12] \
+        [near $figures slow_fall $slew 0.5e-12] {*}[correct $figures]
+}
+
+# The slew is in picoseconds.
+proc triangle_run {name slew args} {
+    capture_run $name period 500e-12 params [list period 500p slew_slow ${slew}p cload 100f] \
+        added [slow_clock_reads 500e-12 [expr {$slew * 1e-12}]] {*}$args
+}
+
+test capture-triangle-1 {at 500 ps and 150 ps the slow clock is a triangle of 150 ps ramps} -body {
+    slow_clock [triangle_run triangle 150] 150e-12
+} -result {ok ok ok ok ok 1 1 1}
+
+test capture-triangle-2 {at 149 ps the slow clock has a short top and 149 ps ramps} -body {
+    slow_clock [triangle_run short_top 149] 149e-12
+} -result {ok ok ok ok ok 1 1 1}
+
+test capture-triangle-3 {a 151 ps slew does not fit in half of 500 ps and reads 0} -body {
+    correct [triangle_run past_triangle 151]
+} -result {0 1 1}
+
+# ============================================================================
 # Failures
 # ============================================================================
 
@@ -232,5 +273,18 @@ test capture-fault-2 {reading C early misses the C that is put back} -body {
     set copy [patched_copy build/tests/capture_fault $fault]
     correct [capture_run fault_pullback source $copy/capture.sp sharp [list $bits {pullback 4}]]
 } -result {1 1 1}
+
+set zero_width tests/faults/capture_zero_width.patch
+
+test capture-fault-3 {the planted zero-width patch applies to a copy of the benches} -body {
+    set copy [patched_copy build/tests/capture_zero_width $zero_width]
+    catch {exec cmp -s $bench $copy/capture.sp}
+} -result 1
+
+test capture-fault-4 {a zero pulse width at 150 ps gives a sawtooth that the triangle reads see} -body {
+    set copy [patched_copy build/tests/capture_zero_width $zero_width]
+    set reads [slow_clock [triangle_run zero_width 150 source $copy/capture.sp] 150e-12]
+    lmap read [lrange $reads 0 4] {expr {$read eq "ok"}}
+} -result {1 0 0 1 0}
 
 cleanupTests
