@@ -24,7 +24,10 @@ vsupply  vdd  0  {vdd}
 .param t0           = 1n
 .param ramp         = {clock_slew/0.6}
 
-vclk  clk  0  pulse(0 {vdd} {t0 - ramp/2} {ramp} {ramp} {clock_period/2 - ramp} {clock_period})
+* ngspice takes a pulse width of 0 as the whole run, which turns a triangle
+* clock into a sawtooth, so the width is kept to at least 1 fs.
+vclk  clk  0  pulse(0 {vdd} {t0 - ramp/2} {ramp} {ramp} {max(clock_period/2 - ramp, 1f)}
++                {clock_period})
 
 * ----------------------------------------------------------------------------
 * Divider

@@ -38,9 +38,9 @@ proc toggling {count} {
     return $levels
 }
 
-proc divider_run {name levels args} {
+proc divider_figures {name levels args} {
     global bench rundir vdd
-    set options [dict merge {edit {} source {}} $args]
+    set options [dict merge {edit {} source {} params {} added {}} $args]
     set path [expr {[dict get $options source] eq "" ? $bench : [dict get $options source]}]
     set text [swap_instances [read_text $path] {
         xdut  tspckdff_1    ideal_divider
@@ -49,11 +49,24 @@ proc divider_run {name levels args} {
     if {[dict get $options edit] ne ""} {
         set text [swap_line $text {*}[dict get $options edit]]
     }
+    if {[dict get $options params] ne ""} {
+        set text [add_params $text [dict get $options params]]
+    }
+    if {[dict get $options added] ne ""} {
+        set text [add_before_end $text [dict get $options added]]
+    }
     set header ".param vdd = $vdd\n[ideal_cell ideal_divider [divider_q $levels]]"
     append header ".subckt ideal_inverter Y A VDD VSS\nrin A VSS 1e12\nby Y VSS v='$vdd - v(A)'\n.ends\n"
-    set figures [run_deck $rundir $name [add_header $text $header]]
+    return [run_deck $rundir $name [add_header $text $header]]
+}
+
+proc toggles {figures} {
     set value [figure $figures toggles]
     return [expr {$value eq "missing" ? $value : [format %g $value]}]
+}
+
+proc divider_run {name levels args} {
+    toggles [divider_figures $name $levels {*}$args]
 }
 
 # ============================================================================
@@ -132,6 +145,46 @@ test divider-read-1 {each reading is taken before the next edge} -body {
 } -result {{0 4} {1 5} {2 6} {3 7} {4 8} {5 9} {6 10} {7 11} {8 12} {9 13} {10 14} {11 15} {12 16}}
 
 # ============================================================================
+# Triangle clock
+# ============================================================================
+
+# The clock after edge 6 (1 ns + 6 periods) at its top, halfway down and
+# where the next ramp starts, and the 20% to 80% times of that edge's ramps
+proc clock_reads {slew} {
+    global period
+    set ramp [expr {$slew / 0.6}]
+    set edge [expr {1e-9 + 6 * $period}]
+    list \
+        ".meas tran clock_top  find v(clk) at=[expr {$edge + $ramp / 2}]" \
+        ".meas tran clock_half find v(clk) at=[expr {$edge + $period / 2}]" \
+        ".meas tran clock_end  find v(clk) at=[expr {$edge + $period - $ramp / 2}]" \
+        ".meas tran clock_rise trig v(clk) val=0.24 rise=7 targ v(clk) val=0.96 rise=7" \
+        ".meas tran clock_fall trig v(clk) val=0.96 fall=7 targ v(clk) val=0.24 fall=7"
+}
+
+# The slew is in picoseconds.
+proc clock_run {name slew args} {
+    set slew_seconds [expr {$slew * 1e-12}]
+    set figures [divider_figures $name [toggling 17] params [list slew ${slew}p] \
+        added [clock_reads $slew_seconds] {*}$args]
+    list [near $figures clock_top 1.2 0.012] [near $figures clock_half 0.6 0.012] \
+        [near $figures clock_end 0 0.012] [near $figures clock_rise $slew_seconds 0.5e-12] \
+        [near $figures clock_fall $slew_seconds 0.5e-12] [toggles $figures]
+}
+
+test divider-triangle-1 {at 150 ps the clock is a triangle of 150 ps ramps} -body {
+    clock_run triangle 150
+} -result {ok ok ok ok ok 1}
+
+test divider-triangle-2 {at 149 ps the clock has a short top and 149 ps ramps} -body {
+    clock_run short_top 149
+} -result {ok ok ok ok ok 1}
+
+test divider-triangle-3 {a 151 ps slew does not fit in half of 500 ps and reads 0} -body {
+    divider_run past_triangle [toggling 17] params {slew 151p}
+} -result 0
+
+# ============================================================================
 # Failures
 # ============================================================================
 
@@ -150,5 +203,22 @@ test divider-fail-3 {instance of another cell stops the deck edit} -body {
     regsub -line {^(xdut\s.*)tspckdff_1} $text {\1tspcdff_1} text
     list [catch {swap_instances $text {xdut tspckdff_1 ideal}} message] $message
 } -result {1 {xdut: instantiates tspcdff_1, expected tspckdff_1}}
+
+# ============================================================================
+# Planted bug
+# ============================================================================
+
+set fault tests/faults/divider_zero_width.patch
+
+test divider-fault-1 {the planted zero-width patch applies to a copy of the benches} -body {
+    set copy [patched_copy build/tests/divider_fault $fault]
+    catch {exec cmp -s $bench $copy/divider.sp}
+} -result 1
+
+test divider-fault-2 {a zero pulse width at 150 ps gives a sawtooth that the triangle reads see} -body {
+    set copy [patched_copy build/tests/divider_fault $fault]
+    set reads [clock_run zero_width 150 source $copy/divider.sp]
+    lmap read [lrange $reads 0 4] {expr {$read eq "ok"}}
+} -result {1 0 0 1 0}
 
 cleanupTests
