@@ -100,7 +100,8 @@ cn2b  xdut.n2b  0  {middle_extra}
 .meas tran toggles   param='(high0*low1 + low0*high1) * (high1*low2 + low1*high2) * (high2*low3 + low2*high3)
 +                 * (high3*low4 + low3*high4) * (high4*low5 + low4*high5) * (high5*low6 + low5*high6)
 +                 * (high6*low7 + low6*high7) * (high7*low8 + low7*high8) * (high8*low9 + low8*high9)
-+                 * (high9*low10 + low9*high10) * (high10*low11 + low10*high11) * (high11*low12 + low11*high12)'
++                 * (high9*low10 + low9*high10) * (high10*low11 + low10*high11) * (high11*low12 + low11*high12)
++                 * (ramp <= clock_period/2)'
 
 .control
 set num_threads=1
