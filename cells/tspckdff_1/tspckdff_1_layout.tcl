@@ -406,8 +406,8 @@ proc bridge_pad {left right x} {
 }
 
 # Clock line. From MN4A on, no PMOS pad lies above it, so it rises away from
-# the pad of MN5A and MN5B by one gate length.
-set clock_rise $rule(gate_length)
+# the pad of MN5A and MN5B by two gate lengths.
+set clock_rise [expr {2 * $rule(gate_length)}]
 rowcell::rect poly [gx 1] $clock_low [gate_right 10] $clock_high
 rowcell::rect poly [gx 10] [expr {$clock_low + $clock_rise}] [gate_right 13] [expr {$clock_high + $clock_rise}]
 
@@ -547,8 +547,8 @@ proc jumper {x ys} {
 set landing_half   [expr {$rule(via1) / 2.0 + $rule(m1_endcap_via1)}]
 set landing_across [expr {$rule(via1) / 2.0 + $rule(m1_on_via1)}]
 
-# C's jumper beside MG2N1 and C_N's beside MP7 must stay clear of those gates.
-foreach {k track} {9 12 16 21} {
+# C's jumper beside MN4A and C_N's beside MP7 must stay clear of those gates.
+foreach {k track} {10 13 16 21} {
     if {[gx $k] < [column $track] + $landing_half - 1e-6} {
         error "tspckdff_1: the landing on track $track reaches gate $k"
     }
@@ -586,44 +586,73 @@ hwire [expr {$a_down - $landing_half}] [expr {$pad(a5n) + $rule(cont) / 2.0 + $r
 jumper $a_gate [list $y_n $y_pl]
 
 # B: MG1N0 to the left stage 2 contact under the clock line, MG1P0 over it,
-# MP3's drain, then the upper level to the right
+# and MP3's drain
 set b_up [column 5]
 hwire [expr {$pad(b2) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [cright b_n] $y_low
 vwire [cx b_n] $n_cut [expr {$y_low + $rule(m1_width) / 2.0}]
 jumper $b_up [list $y_lowvia $y_pl]
 hwire [expr {$pad(b3) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [cright b_p] $y_pl
 vwire [cx b_p] [expr {$y_pl - $rule(m1_width) / 2.0}] $p_cut
-hwire $cut(b_p) [gate_centre 15] $y_ph
 
-# B between MN3B and MG2N0, and the shared pad of MN5A and MN5B
+# From MP3's drain B runs at the contacts' level over GI2's PMOS and the
+# empty PMOS places, away from C's wire and from the clock line. It passes
+# GI2's VDD strap on a short Metal2 step, meets the jumper of MN5A's and
+# MN5B's pad, and comes down before GI3's VDD contact.
+set b_pad [column 15]
+set b_hop_left  [expr {$cut(vdd_gi2) - $rule(m1_space) - $landing_half}]
+set b_hop_right [expr {[cright vdd_gi2] + $rule(m1_space) + $landing_half}]
+set b_fall [expr {$cut(vdd_gi3) - $rule(m1_space) - $rule(m1_width) / 2.0}]
+hwire $cut(b_p) $b_hop_left $y_pcut
+foreach x [list $b_hop_left $b_hop_right] {
+    jumper $x [list $y_pcut]
+}
+set m2_half [expr {$row(m2_width) / 2.0}]
+rowcell::rect m2 $b_hop_left [expr {$y_pcut - $m2_half}] $b_hop_right [expr {$y_pcut + $m2_half}]
+# as tall as the landings on it, so no notch is left between them
+rowcell::wire $b_hop_right [expr {$y_pcut - $landing_across}] [expr {$b_fall + $rule(m1_width) / 2.0}] [expr {$y_pcut + $landing_across}]
+vwire $b_fall [expr {$y_ph - $rule(m1_width) / 2.0}] [expr {$y_pcut + $landing_across}]
+hwire [expr {$b_fall - $rule(m1_width) / 2.0}] [gate_centre 15] $y_ph
+jumper $b_pad [list $y_n $y_pcut]
+
+# The pad's Metal1 grows up towards the clock line to the least area.
+set pad_reach [expr {ceil($rule(m1_area) / (2 * $landing_half) / $rule(grid)) * $rule(grid)}]
+rowcell::wire [expr {$b_pad - $landing_half}] [expr {$y_n - $landing_across}] [expr {$b_pad + $landing_half}] \
+    [expr {$y_n - $landing_across + $pad_reach}]
+
+# Over stage 3 a VDD wire on the lower level lies between B's wire and the
+# clock line. It hangs from GI3's VDD contact on a jumper beside MG3P1.
+set shield_link [column 17]
+set shield_left [expr {$b_pad + $landing_half}]
+set shield_right [expr {$pad(b15) - $rule(cont) / 2.0 - $rule(m1_endcap) - $rule(m1_space)}]
+rowcell::wire $cut(vdd_gi3) $p_patch_bottom [expr {$shield_link + $landing_half}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
+jumper $shield_link [list $y_pl $y_pcut]
+hwire $shield_left $shield_right $y_pl
+
+# B between MN3B and MG2N0
 set b_mid [column 11]
 rowcell::wire $cut(b_gi2) [expr {$n_cut - $rule(m1_endcap)}] [expr {$b_mid + $landing_half}] $n_patch_top
-jumper $b_mid [list $y_ncut $y_ph]
-jumper [column 15] [list $y_n $y_ph]
-set least_along [expr {ceil($rule(m1_area) / $rule(m1_width) / $rule(grid) / 2.0) * $rule(grid)}]
-hwire [expr {[column 15] - $least_along}] [expr {[column 15] + $least_along}] $y_n
+jumper $b_mid [list $y_ncut $y_pcut]
 
-# C: MG2P0's pad along the lower level, MG2N0 and the stage 3 contact below
-set c_gate [column 12]
-hwire [expr {$pad(c8) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$c_gate + $landing_half}] $y_low
+# C: MG2P0's pad along the lower level. MG2N0 comes up on a jumper two
+# tracks from B's, and the low wire from it runs on under MN4A to the stage 3
+# contact.
+set c_gate [column 13]
+rowcell::wire [expr {$c_gate - $landing_half}] [expr {$y_lowvia - $landing_across}] \
+    [expr {$c_gate + $landing_half}] [expr {$y_lowvia + $landing_across}]
 jumper $c_gate [list $y_lowvia $y_pl]
-set c_st3 [column 16]
+hwire [expr {$pad(c6) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$c_gate + $landing_half}] $y_pl
 vwire [cx c_st3] $n_cut $y_low
-rowcell::wire [expr {[cx c_st3] - $rule(m1_width) / 2.0}] [expr {$y_lowvia - $landing_across}] \
-    [expr {$c_st3 + $landing_half}] [expr {$y_lowvia + $landing_across}]
-jumper $c_st3 [list $y_lowvia $y_pl]
-hwire [expr {$pad(c6) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {[column 18] + $landing_half}] $y_pl
 
-# C beside the end of the clock line: MG3P0's and MG3N1's contacts, and the
-# output stage under C_N's jumper. C drops to a wire just below n_level, so
-# that C_N passes between it and MP4's pad.
+# C on to MG3P0's and MG3N1's contacts and the output stage along the low
+# level, under B's pad and C_N's wire and jumper
 set c_end [column 18]
-set y_cdrop [expr {$cn_cut - $rule(m1_space) - ($rule(via1) / 2.0 + $rule(m1_on_via1))}]
-jumper $c_end [list $y_cdrop $y_pl $y_pcut]
+jumper $c_end [list $y_lowvia $y_pcut]
 rowcell::wire $c_end $p_patch_bottom [cright c_p] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
-hwire [expr {$c_end - $landing_half}] [cright c_gi3] $y_cdrop
-vwire [cx c_gi3] [expr {$n_cut - $rule(m1_endcap)}] [expr {$y_cdrop + $rule(m1_width) / 2.0}]
-hwire $cut(c_gi3) [expr {$pad(c16) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $y_low
+rowcell::wire [expr {$pad(c8) - $rule(cont) / 2.0 - $rule(m1_endcap)}] $low_level [expr {$c_gate - $landing_half}] [top $low_level]
+rowcell::wire [expr {$c_gate + $landing_half}] $low_level $c_end [top $low_level]
+rowcell::wire $c_end [expr {$y_lowvia - $landing_across}] [expr {$c_end + $landing_half}] [expr {$y_lowvia + $landing_across}]
+hwire $c_end [expr {$pad(c16) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $y_low
+vwire [cx c_gi3] [expr {$n_cut - $rule(m1_endcap)}] [expr {$y_low + $rule(m1_width) / 2.0}]
 
 # B down to MP4's pad
 vwire $pad(b15) [p_pad_cut [pwidth 15]] [expr {$y_ph + $rule(m1_width) / 2.0}]
@@ -666,8 +695,8 @@ rowcell::supply_ports 4
 # ----------------------------------------------------------------------------
 
 rowcell::netlabel A   [expr {($a_up + $a_down) / 2.0}] $y_ph
-rowcell::netlabel B   [expr {($b_mid + [column 15]) / 2.0}] $y_ph
-rowcell::netlabel C   [expr {($c_gate + $c_st3) / 2.0}] $y_pl
+rowcell::netlabel B   $b_mid $y_pcut
+rowcell::netlabel C   [expr {($pad(c6) + $c_gate) / 2.0}] $y_pl
 rowcell::netlabel C_N [expr {($pad(cn14) + $cn_link) / 2.0}] $y_cn
 
 # The stage middle nodes get a patch that is widened rather than lengthened
