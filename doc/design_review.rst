@@ -229,8 +229,8 @@ The cases below were found while sizing and building tspckdff_1 and its benches.
    * - 28
      - The capture sequence at 2 GHz with 100 fF on Q and a clock slew of 150 ps (20% to 80%), the largest that signoff allows at a register's clock pin. On the schematic at the slow corner the cell never captures the 0 that follows the run of 1s, and C stays low, while it works with slews up to 135 ps. The extracted cell fails the case at tt and ss and passes it at ff. Every corner passes with the 20 ps edges that the receiver gives.
      - medium
-     - None yet. At 2 GHz a 150 ps slew makes the clock a triangle, and A must be precharged through MP1 and MP2 in the short time that CLK spends low. The case is kept as a row of its own.
-     - Project row capture_2ghz_slow_edge, open in ``signoff/pending``.
+     - The capture bench did not draw the triangle (finding 38), and with the triangle restored the extracted cell failed at ss only, where B was precharged too little in the short time that CLK spends low. MP3 is 1.12 um (it was 0.84 um), so B is precharged near the bottom of the triangle. The case is kept as a row of its own.
+     - Project row capture_2ghz_slow_edge on the extracted cell at every corner, passed after the second layout of tspckdff_1 (section 9).
    * - 29
      - GI1 without its pull-up half (MG1P0 and MG1P1). A collapses during the clock-high stop after a captured 0 with D low, but GI2 still keeps B low, so Q is kept and both locked hold figures stay 1.
      - medium
@@ -304,5 +304,50 @@ The case below was found in the extracted netlist of the first layout of tspckdf
    * - 37
      - The extracted capacitance from CLK is 0.354 fF to A, 0.871 fF to B and 0.473 fF to C, against the 0.2 fF of the coupling rule, although no wire of A, B or C runs beside CLK at the 0.18 um minimum (the closest is 0.26 um). About half of it comes from the sidewalls of poly gates that lie beside CLK's gates in the same series stacks (about 0.15 fF to A, 0.15 fF to B and 0.26 fF to C), the rest from CLK's Metal1 bars. Rerouting the Metal1 and widening to 24 and 25 sites reached 0.275, 0.794 and 0.350 fF at best. Every bench row of tspckdff_1 passes on the extracted netlist with the coupling as drawn.
      - medium
-     - None yet. A new column order is needed, in which each CLK gate's poly stops at the NMOS, the CLK gates lie apart from the gates of A, B and C, one low CLK wire runs between VSS and driven wires, and A, B and C cross on Metal2. The estimate for B in such an order is 0.19 to 0.24 fF at 25 sites, so the rule may have to be reviewed for cells whose nodes are kept.
-     - Project row clk_coupling_tspckdff_1, open in ``signoff/pending``.
+     - A second layout at 25 sites carries CLK on one poly line along the channel, which every CLK gate meets and no other gate crosses, so CLK has Metal1 only at its pin (section 9). The extracted coupling is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C.
+     - Project row clk_coupling_tspckdff_1 (bench coupling_k), passed.
+
+9 Findings of the second layout of tspckdff_1
+=============================================
+
+The second layout of tspckdff_1 (25 sites, 12.00 um) carries CLK on one poly line of minimum width along the channel, from MP2's column to MG3P1's. Every CLK gate meets the line, no other gate crosses it, NMOS pads sit below it and PMOS pads above it, and wires of A, B and C cross it on Metal2. The cases below were found while drawing it. The coupling figures come from Magic's extraction of the drawn cell, and the runs were ``signoff sim`` on the extracted cell unless a schematic run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 38
+     - The capture bench's slow clock at 500 ps and 150 ps. Its pulse width, half the period less one ramp, is exactly 0, and ngspice takes a zero pulse width as the whole run, so the clock rises once and steps down: a sawtooth, not the triangle meant. The divider bench draws its clock the same way.
+     - medium
+     - Both benches give the pulse a width of at least 1 fs, and the divider's figure reads 0 when the ramps do not fit in half a period, as the capture figure already did.
+     - ``tests/capture.test`` capture-triangle-1 to 3 and ``tests/divider.test`` divider-triangle-1 to 3 read the clock's level at the top, halfway down and at the end of the falling ramp. The planted patches ``capture_zero_width`` and ``divider_zero_width`` bring the old width back and are caught.
+   * - 39
+     - Poly facing poly over the field. Magic couples two gates only where they face each other beyond the diffusion, so a CLK gate beside a gate of A, B or C in a series stack costs a few aF, while a full-height CLK column beside a full-height column costs 70 to 160 aF, and a pad that faces the clock line at Gat.b costs about 20 aF.
+     - medium
+     - Gates of A and B that share a net are joined by a thin poly bridge just above their diffusion with one pad, the narrow NMOS keepers have their pads low, and over stage 3, where no PMOS pad lies above, the line rises by two gate lengths away from the pad of MN5A and MN5B.
+     - Project row clk_coupling_tspckdff_1.
+   * - 40
+     - B and C routed on the two Metal1 levels above the clock line, one over the other at 0.23 um for about 4.5 um, and their Metal2 jumpers on neighbouring tracks. The extracted B to C capacitance was 1.27 to 1.68 fF (0.65 fF in the first layout), and at ss with the 150 ps triangle the capture row read 0: C reached 0.83 to 0.92 V where 0.97 V is needed. The schematic passed.
+     - high
+     - B runs at the contacts' level wherever no PMOS lies above it and passes GI2's VDD strap on a short Metal2 step, C leaves stage 3 on the low level below the clock line, the jumpers of B and C are two tracks apart, and a VDD wire lies between B and the clock line over stage 3. B to C is 0.63 fF, and at ss C reaches 1.03 V and falls to 0.05 V against 0.97 V and 0.11 V.
+     - Project row capture_2ghz_slow_edge at every corner, and the capture and divider rows.
+   * - 41
+     - Three series orders of the keepers block the layout: GI1's PMOS (MG1P0 at A), GI2's PMOS (MG2P0 at B) and GI3's NMOS (MG3N0 at C). Each puts a gate of A, B or C beside a CLK gate or between B's and C's wires.
+     - low
+     - The orders are turned round: MG1P1 (gate D) at A, MG2P1 (gate A) at B and MG3N1 (gate B) at C. The function is the same, and only the charge that k1p, k2p and k3n share with A, B and C differs. Schematic and CDL were changed with the layout.
+     - Spec rows keeper_hold_high, keeper_hold_low, capture, capture_mismatch and glitch_keeper and the project rows of tspckdff_1 at every corner, and the faults gi1_open, gi2_open and gi3_open.
+   * - 42
+     - The clock line is about 7.4 um of silicided poly 0.13 um wide, about 57 squares or 400 ohm at the kit's 7 ohm per square. Magic's capacitance-only extraction leaves it out, so no bench sees it. With about 6 fF of CLK gates spread along it, the far end lags the pin by roughly 0.5 x 400 ohm x 6 fF = 1.2 ps.
+     - low
+     - None in the layout. The lag is small beside the 20 ps clock edges of the rows.
+     - The independent review of section 10 simulated the line as a ladder.
+   * - 43
+     - The second layout is 25 sites (12.00 um, 45.36 um2), 86% of the area of sg13g2_dfrbp_1, against the goal of 80% (11.1 um). The first layout was 23 sites but failed the coupling rule.
+     - low
+     - None. The nodes shared by a CLK gate and a gate of A, B or C, the jumpers of B and C two tracks apart and the breaks between the stages take the two extra sites.
+     - signoff's lvs check gives the area (figure tspckdff_1.area_um2).

@@ -125,11 +125,11 @@ set away [expr {$rule(poly_to_active) + ($rule(cont) - $rule(gate_length)) / 2.0
 # A contacted node between a CLK gate and a gate of A, B or C is as wide as
 # a narrow device's contacted node, which also puts the Metal2 jumpers of
 # C_N and the output stage on their tracks (checked below).
-set stack_gap [rowcell::contact_gap 0.84 0.15]
+set stack_gap [rowcell::contact_gap $device(MN3A) $device(MG2N0)]
 
-# MG2N0 lies between two CLK gates, so B and C leave it on Metal2 on two
-# neighbouring tracks. Its node to MG2N1 is widened until MG2N1's gate lies
-# beyond the landing on the second track (checked below).
+# MG2N0 lies between two CLK gates, so C leaves it on a jumper between MG2N1
+# and MN4A, two tracks from B's. Its node to MG2N1 is widened until that
+# landing lies clear of MN4A's gate (checked below).
 set jumper_gap 0.68
 
 # Two PMOS pads side by side over an open node, each moved off its gate by
@@ -138,7 +138,6 @@ set pad_pair_gap [expr {2 * ($rule(cont) / 2.0 + $rule(poly_on_cont)) + $rule(po
 
 # MP1's pad is drawn to the left of its gate, so MP2 follows at Gat.b.
 set pad_half [expr {($rule(cont) + 2 * $rule(poly_on_cont) - $rule(gate_length)) / 2.0}]
-set first_gap $rule(poly_space)
 
 # MG1N0's pad sits low, just above MN1's diffusion, so its gate is short
 # beside MG1N1. MN1's drain contact moves out until the pad keeps Cnt.e and
@@ -149,7 +148,7 @@ set a_n_extra [expr {ceil((max($corner_dx + ($rule(cont) - $rule(gate_length)) /
                           + $rule(active_on_cont) - [rowcell::contact_clearance [nwidth 2]]) / $rule(grid)) * $rule(grid)}]
 
 set gaps [list \
-    [expr {max($first_gap, $rule(poly_space))}] \
+    $rule(poly_space) \
     [expr {max($stack_gap, [contacted [list [pwidth 1] [pwidth 2]]])}] \
     [expr {[contacted [list [nwidth 2] [nwidth 3]]] + $a_n_extra}] \
     [break_gap [nwidth 3] [nwidth 4]] \
@@ -221,11 +220,10 @@ proc p_pad_cut {width} {
 
 # The clock line clears the NMOS pads of the widest devices by Gat.b, and the
 # PMOS pads above it clear it by Gat.b in turn.
-set n_level     [n_pad_cut 0.84]
+set n_level     [n_pad_cut $device(MN2A)]
 set clock_low   [expr {$n_level + $rule(cont) + $rule(poly_on_cont) + $rule(poly_space)}]
 set clock_high  [expr {$clock_low + $rule(gate_length)}]
 set p_level_low [expr {$clock_high + $rule(poly_space) + $rule(poly_on_cont)}]
-set p_level     [expr {$p_level_low + $rule(cont) + $rule(m1_space)}]
 set low_level   [expr {$n_patch_top + $rule(m1_space)}]
 
 # ----------------------------------------------------------------------------
@@ -436,9 +434,8 @@ set pad(d2) [pad 2 $p_level_low $away]
 piece 2 [pad_bottom $p_level_low] $top_end
 
 # B in the first stage: MG1N0 below MN1's diffusion, MG1P0 above the clock line
-set b2_cut  $low_level
-set pad(b2) [pad 2 $b2_cut]
-piece 2 $bottom_end [pad_top $b2_cut]
+set pad(b2) [pad 2 $low_level]
+piece 2 $bottom_end [pad_top $low_level]
 set pad(b3) [pad 3 $p_level_low $away]
 piece 3 [pad_bottom $p_level_low] $top_end
 
@@ -473,7 +470,7 @@ rowcell::rect poly [gate_right 16] $mp5_join [gx 18] [expr {$mp5_join + $rule(ga
 set pad(b15) [pad 15 [p_pad_cut [pwidth 15]]]
 set cn_cut [expr {$n_level + $rule(cont) + $rule(m1_space)}]
 set pad(cn14) [pad 14 $cn_cut]
-set pad(c16) [pad 16 $b2_cut -$away]
+set pad(c16) [pad 16 $low_level -$away]
 
 # ----------------------------------------------------------------------------
 # Diffusion contacts and supply straps

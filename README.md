@@ -9,13 +9,13 @@ The cells built so far are listed below. The rest of the library (the converters
 | Cell | Function | Pins | Width (um) | Area (um2) |
 |---|---|---|---|---|
 | tspcdff_1 | conventional TSPC D flip-flop, rising edge | CLK D Q | 5.76 | 21.77 |
-| tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | 11.04 | 41.73 |
+| tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | 12.00 | 45.36 |
 
 tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
 
 The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
-tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). It occupies 79% of the area of sg13g2_dfrbp_1. It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing, and its first layout does not yet meet the CLK coupling rule (`signoff/pending`).
+tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C against 0.2 fF. It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
 
 ## 2 Views
 
