@@ -79,8 +79,11 @@ build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.tcl
 layout: $(GDS) $(LEF)
 
 # Magic leaves its own files in the folder it starts in, so each cell gets one.
+# Magic exits 0 when the cell script stops on an error, so the old GDS and LEF
+# are removed first and the test below finds none.
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*_layout.tcl layout/rowcell.tcl template/sg13g2_row.tcl
 	@mkdir -p build/layout/$*
+	@rm -f build/gds/$*.gds build/lef/$*.lef
 	cd build/layout/$* && BUILD=$(ROOT)/build TEMPLATE=$(ROOT)/template/sg13g2_row.tcl \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/cells/$*/$*_layout.tcl \
 	    > magic.out 2>&1 || { tail -20 magic.out; exit 1; }
