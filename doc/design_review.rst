@@ -344,10 +344,60 @@ The second layout of tspckdff_1 (25 sites, 12.00 um) carries CLK on one poly lin
    * - 42
      - The clock line is about 7.4 um of silicided poly 0.13 um wide, about 57 squares or 400 ohm at the kit's 7 ohm per square. Magic's capacitance-only extraction leaves it out, so no bench sees it. With about 6 fF of CLK gates spread along it, the far end lags the pin by roughly 0.5 x 400 ohm x 6 fF = 1.2 ps.
      - low
-     - None in the layout. The lag is small beside the 20 ps clock edges of the rows.
-     - The independent review of section 10 simulated the line as a ladder.
+     - None in the layout. The lag is small beside the 20 ps clock edges of the rows. The independent review of section 10 put the line into the extracted netlist as a ladder and found at most 1.9 ps of skew with 20 ps edges (finding 48).
+     - No row. The ladder runs of finding 48.
    * - 43
      - The second layout is 25 sites (12.00 um, 45.36 um2), 86% of the area of sg13g2_dfrbp_1, against the goal of 80% (11.1 um). The first layout was 23 sites but failed the coupling rule.
      - low
-     - None. The nodes shared by a CLK gate and a gate of A, B or C, the jumpers of B and C two tracks apart and the breaks between the stages take the two extra sites.
+     - None. The nodes shared by a CLK gate and a gate of A, B or C, the jumpers of B and C two tracks apart and the breaks between the stages take the two extra sites. A third column order at 23 sites (11.04 um, 41.73 um2, 79%) was drawn and left out. It pairs the CLK gates across shared contacts and joins the pairs by one poly link, and its extracted coupling from CLK was 0.114 fF to A, 0.146 fF to B and 0.108 fF to C. Its link passes under MP3's diffusion, so MP3 can be at most 0.98 um wide (at 1.00 um and wider Magic's DRC reports Gat.d and Cnt.e). Its extracted cell read 0 on capture_2ghz_slow_edge at slow_1p08V_125C both with MP3 at 0.84 um and at 0.98 um: after the first captured 1, C reached 0.72 V and 0.70 V, where 0.97 V is needed. These runs were ``signoff sim`` of the capture bench on that layout's extracted cell at that one corner.
      - signoff's lvs check gives the area (figure tspckdff_1.area_um2).
+   * - 44
+     - Magic exits with 0 when a cell script stops on an error, and the layout rule of the Makefile then tested only that a GDS and a LEF exist. With an older GDS and LEF left in build/, a cell script that stopped (MP3 made wider than the third column order's poly link allows) gave a successful ``make``, and the old layout went on to the later stages.
+     - medium
+     - The layout rule removes the cell's GDS and LEF before Magic runs.
+     - Run once: with the older GDS in build/, the stopping script made ``make build/gds/tspckdff_1.gds`` end with status 2 and leave no GDS. No test repeats it; a clean clone in ``.ci/run`` has no old GDS.
+
+10 Independent review of the second layout of tspckdff_1
+=======================================================
+
+The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the second layout were reviewed by a helper that had no part in them, on the commits before and after the rerouting of finding 40. It rebuilt and extracted the cell, ran ``signoff sim`` of the capture, divider and glitch_k benches at the three corners and keeper_hold at the fast corner, and edited copies of the decks that signoff wrote. Two more corners were made in those copies, ss at -40 C (1.08 V) and ff at 125 C (1.32 V). Netlists were changed by hand for the cases below, from the extracted netlist. It did not run a full ``signoff run``, the tests, mismatch samples on the changed netlists, the keeper_ratio bench or DRC and LVS of a changed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 45
+     - The extracted capacitance from A to B is 0.88 fF (0.34 fF in the first layout). In the capture deck at ss, 125 C, with 150 ps clock slews and D's change moved from the bench's quarter period to later in the period, the cell passes at 0.45 of the period and fails at 0.50 (C reaches 0.79 V after the first captured 1, where 0.97 V is needed) and at 0.55 (0.30 V). The first layout passes at all three, and the second layout with the A to B capacitance moved to VSS passes at 0.50. About 50 ps of setup time is lost at that corner and slew. Before the rerouting of finding 40 the capture row itself failed there.
+     - medium
+     - None in this layout yet. No row fails, because the capture rows change D at a quarter of the period. The setup time at every clock slew comes with tspckdff_1's Liberty.
+     - No row. The review's runs with D moved; project:view:tspckdff_1/liberty in signoff/pending.
+   * - 46
+     - MP3 at 1.12 um raises the glitch on Q when the clock edges are slow, and no row sees it. In the glitch_k deck with a 4 ns period and only the clock slew changed, the glitch at ff, 125 C is 5.27, 13.4 and 50.3% of VDD at 150, 250 and 400 ps slews (3.58, 6.52 and 16.8% with MP3 at 0.84 um), and it crosses 10% near 215 ps (near 330 ps in the first layout). At ff, -40 C it is 1.01, 1.33 and 2.79%. On a slow rising edge MN4 and MN5 start to pull C down while the wider MP3 holds B high for longer.
+     - medium
+     - None in the circuit. MP3 at 0.84 um fails the capture at ss with 150 ps slews (C at 0.42 V where 0.11 V is the most allowed). The glitch rows use 20 ps edges, and ff at 125 C is not a corner of the specification. The datasheet must state the largest clock slew.
+     - project:view:tspckdff_1/datasheet in signoff/pending.
+   * - 47
+     - At 2 GHz with 150 ps clock slews at ss, -40 C, the divider divides by 3 (Q reads 1 1 0 1 1 0) and the capture deck fails, because in the triangle clock's short low time A charges only to 0.80 V through MP1 and MP2 in series. The first layout, the old keeper orders, MP3 at 0.84 um and the clock line's ladder do the same.
+     - low
+     - None. The corner is not in the specification, and every corner of it passes, as do 20 ps slews everywhere. The datasheet must state the largest clock slew at 2 GHz.
+     - project:view:tspckdff_1/datasheet in signoff/pending.
+   * - 48
+     - The clock line as a ladder of the kit's extraction values (7 ohm per square of gate poly, 15 ohm a contact), 391 ohm along the line with 30 to 70 ohm of pin contact and gate stubs, tapped at the generator's gate positions. With 20 ps edges the gates lag the pin by 0.9 ps (MP3 and MN3A) to 1.9 ps (MN4B and MG3P1), and by up to 2.7 ps with 150 ps edges at ff, -40 C. The Elmore delay from the measured 10.7 fF of CLK pin capacitance is about 2.2 ps.
+     - low
+     - None. No row's verdict moves at the five corners (capture at 20 and 150 ps, the divider with and without its margin, glitch_k). The kit's Magic extraction has no poly resistance, so even an RC extraction would not show the line.
+     - No row. The review's ladder runs.
+   * - 49
+     - The turned keeper orders of finding 41 share charge with k1p and k2p at each edge (k1p falls from 1.42 V to 0.45 V, k2p from 1.46 V to 0.44 V at ff), but A and B move by 1 mV or less, and C shows no dip after the falling edge.
+     - low
+     - None needed. Every verdict of the review's runs is the same with the old orders, and B's droop differs by at most 5 mV.
+     - Spec rows keeper_hold_high, keeper_hold_low and capture.
+   * - 50
+     - D's Metal1 runs from MP1's pad at gate column 0 to MN1's at column 3, so D's pin in the LEF covers the Metal2 columns at 0.48, 0.96, 1.44 and 1.92 um, and CLK's pin uses 0.48 and 0.96. The pin rule of the architecture, section 2 (Row template), allows no pin's Metal1 over another pin's column. D has one column of its own, CLK and Q two each. The first layout broke the rule too, with CLK's Metal1 under D's columns. Metal2 is also used inside the cell on 11 of the 25 columns (14 shapes), against none in tspcdff_1 and sg13g2_dfrbp_1.
+     - medium
+     - None yet. The first stage must be drawn in another order, so that D's gates do not lie on both sides of CLK's pin.
+     - project:review:tspckdff_1_pins in signoff/pending, and project:block:dense_pin_access.
