@@ -360,7 +360,7 @@ The second layout of tspckdff_1 (25 sites, 12.00 um) carries CLK on one poly lin
 10 Independent review of the second layout of tspckdff_1
 =======================================================
 
-The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the second layout were reviewed by a helper that had no part in them, on the commits before and after the rerouting of finding 40. It rebuilt and extracted the cell, ran ``signoff sim`` of the capture, divider and glitch_k benches at the three corners and keeper_hold at the fast corner, and edited copies of the decks that signoff wrote. Two more corners were made in those copies, ss at -40 C (1.08 V) and ff at 125 C (1.32 V). Netlists were changed by hand for the cases below, from the extracted netlist. It did not run a full ``signoff run``, the tests, mismatch samples on the changed netlists, the keeper_ratio bench or DRC and LVS of a changed layout.
+The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the second layout were examined by an independent review, on the commits before and after the rerouting of finding 40. The cell was rebuilt and extracted, and ``signoff sim`` ran the capture, divider and glitch_k benches at the three corners and keeper_hold at the fast corner. Copies of the decks that signoff wrote were then edited for two more corners, ss at -40 C (1.08 V) and ff at 125 C (1.32 V), and for the changed netlists of the cases below, each derived from the extracted one. No full ``signoff run``, no tests, no mismatch samples on the changed netlists, no keeper_ratio run and no DRC or LVS of a changed layout were part of it.
 
 .. list-table::
    :header-rows: 1
