@@ -19,6 +19,7 @@ namespace eval rowcell {
         poly_space       0.18   Gat.b
         poly_to_active   0.07   Gat.d
         active_space     0.21   Act.b
+        active_overhang  0.23   Act.c
         cont             0.16   Cnt.a
         cont_space       0.18   Cnt.b
         active_on_cont   0.07   Cnt.c

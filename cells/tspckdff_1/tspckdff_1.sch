@@ -352,8 +352,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -40 0 0 {name=l74 sig_type=std_logic lab=D}
-C {lab_pin.sym} 900 -90 0 1 {name=l75 sig_type=std_logic lab=k1p}
-C {lab_pin.sym} 900 10 0 1 {name=l76 sig_type=std_logic lab=A}
+C {lab_pin.sym} 900 -90 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 10 0 1 {name=l76 sig_type=std_logic lab=k1p}
 C {lab_pin.sym} 930 -40 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=MG1P0
 l=0.13u
@@ -364,8 +364,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 120 0 0 {name=l78 sig_type=std_logic lab=B}
-C {lab_pin.sym} 900 70 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 170 0 1 {name=l80 sig_type=std_logic lab=k1p}
+C {lab_pin.sym} 900 70 0 1 {name=l79 sig_type=std_logic lab=k1p}
+C {lab_pin.sym} 900 170 0 1 {name=l80 sig_type=std_logic lab=A}
 C {lab_pin.sym} 930 120 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 280 0 0 {name=MG1N0
 l=0.13u

@@ -58,14 +58,14 @@ array set device {
 # Gate columns
 # ----------------------------------------------------------------------------
 
-# CLK runs along the channel on one poly line (the clock line) from column 1
+# CLK runs along the channel on one poly line (the clock line) from column 0
 # to column 13. Every CLK gate meets it and no other gate crosses it, so CLK
 # has no Metal1 in the channel. A CLK gate sits beside a gate of A, B or C only
 # where a series stack puts it there.
 #
 #   column  PMOS    NMOS    gate            column  PMOS    NMOS    gate
-#   0       MP1     -       D               10      -       MN4A    CLK
-#   1       MP2     MG1N1   CLK             11      -       MN5A    B
+#   0       MP2     -       CLK             10      -       MN4A    CLK
+#   1       MP1     MG1N1   D, CLK          11      -       MN5A    B
 #   2       MG1P1   MG1N0   D, B            12      -       MN5B    B
 #   3       MG1P0   MN1     B, D            13      MG3P1   MN4B    CLK
 #   4       MP3     MN3A    CLK             14      MG3P0   MG3N0   C_N
@@ -75,8 +75,8 @@ array set device {
 #   8       -       MG2N0   C               18      MP5     -       C
 #   9       -       MG2N1   CLK
 set columns {
-    {MP1   -}
-    {MP2   MG1N1}
+    {MP2   -}
+    {MP1   MG1N1}
     {MG1P1 MG1N0}
     {MG1P0 MN1}
     {MP3   MN3A}
@@ -136,7 +136,7 @@ set jumper_gap 0.68
 # the Cnt.e step, keep Gat.b between them.
 set pad_pair_gap [expr {2 * ($rule(cont) / 2.0 + $rule(poly_on_cont)) + $rule(poly_space) - $rule(gate_length)}]
 
-# MP1's pad is drawn to the left of its gate, so MP2 follows at Gat.b.
+# The CLK pin pad is drawn to the left of MP2's gate, so MP1 follows at Gat.b.
 set pad_half [expr {($rule(cont) + 2 * $rule(poly_on_cont) - $rule(gate_length)) / 2.0}]
 
 # MG1N0's pad sits low, just above MN1's diffusion, so its gate is short
@@ -149,9 +149,9 @@ set a_n_extra [expr {ceil((max($corner_dx + ($rule(cont) - $rule(gate_length)) /
 
 set gaps [list \
     $rule(poly_space) \
-    [expr {max($stack_gap, [contacted [list [pwidth 1] [pwidth 2]]])}] \
+    [contacted [list [pwidth 1] [pwidth 2]]] \
     [expr {[contacted [list [nwidth 2] [nwidth 3]]] + $a_n_extra}] \
-    [break_gap [nwidth 3] [nwidth 4]] \
+    [expr {max([break_gap [nwidth 3] [nwidth 4]], [break_gap [pwidth 3] [pwidth 4]])}] \
     [expr {max($stack_gap, [contacted [list [pwidth 4] [pwidth 5]] [list [nwidth 4] [nwidth 5]]])}] \
     [expr {max($pad_pair_gap, [contacted [list [nwidth 5] [nwidth 6]]])}] \
     [expr {max($stack_gap, [contacted [list [nwidth 6] [nwidth 7]]])}] \
@@ -226,6 +226,10 @@ set clock_high  [expr {$clock_low + $rule(gate_length)}]
 set p_level_low [expr {$clock_high + $rule(poly_space) + $rule(poly_on_cont)}]
 set low_level   [expr {$n_patch_top + $rule(m1_space)}]
 
+# Metal1 of a Via1 landing, half its length and half its height
+set landing_half   [expr {$rule(via1) / 2.0 + $rule(m1_endcap_via1)}]
+set landing_across [expr {$rule(via1) / 2.0 + $rule(m1_on_via1)}]
+
 # ----------------------------------------------------------------------------
 # Row furniture
 # ----------------------------------------------------------------------------
@@ -240,7 +244,8 @@ rowcell::rails
 
 # One diffusion strip from a list of cuts, gates and open joins. A device
 # that covers a contact with its enclosure reaches over it, a narrow one
-# meets the contact's landing.
+# meets the contact's landing. Beside a narrowed cut every device ends at
+# Act.c from its gate and meets the landing there.
 proc strip {type items} {
     upvar 0 ::rule rule
     if {$type eq "ndiff"} {
@@ -265,9 +270,11 @@ proc strip {type items} {
         }
         set bounds {}
         foreach step {-1 1} {
-            lassign [lindex $items [expr {$i + $step}]] next x
+            lassign [lindex $items [expr {$i + $step}]] next x shape
             if {$next eq "cut"} {
-                if {$width >= $::landing_height - 1e-9} {
+                if {$shape eq "narrow"} {
+                    set bound [expr {$step < 0 ? [gx $k] - $rule(active_overhang) : [gate_right $k] + $rule(active_overhang)}]
+                } elseif {$width >= $::landing_height - 1e-9} {
                     set bound [expr {$step < 0 ? $x - $rule(active_on_cont) : $x + $rule(cont) + $rule(active_on_cont)}]
                     # a narrower gate beyond the contact keeps Gat.d from this width
                     lassign [lindex $items [expr {$i + 2 * $step}]] beyond other narrow
@@ -290,9 +297,9 @@ proc strip {type items} {
 }
 
 # contact places, named by net and row
-set cut(vdd_left)  [before 0 [pwidth 0]]
-set cut(a_p)       [after 1 [pwidth 1]]
-set cut(vdd_gi1)   [after 3 [pwidth 3]]
+set cut(a_left)    [before 0 [pwidth 0]]
+set cut(vdd_st1)   [after 1 [pwidth 1]]
+set cut(a_p)       [after 3 [pwidth 3]]
 set cut(vdd_mp3)   [before 4 [pwidth 4]]
 set cut(b_p)       [after 4 [pwidth 4]]
 set cut(vdd_gi2)   [after 6 [pwidth 6]]
@@ -324,8 +331,8 @@ set cut(q_n)       [after 17 [nwidth 17]]
 proc g {k row} {
     list gate $k [expr {$row eq "p" ? [pwidth $k] : [nwidth $k]}]
 }
-proc c {name} {
-    list cut $::cut($name)
+proc c {name {shape wide}} {
+    list cut $::cut($name) $shape
 }
 set joined {open}
 
@@ -335,13 +342,12 @@ strip ndiff [list [c b_n] [g 4 n] [c n2a] [g 5 n] [c vss_st2] [g 6 n] [c n2b] [g
                  [c n3b] [g 13 n] [c vss_st3] [g 14 n] $joined [g 15 n] [c c_gi3]]
 strip ndiff [list [c cn_n] [g 16 n] [c vss_out] [g 17 n] [c q_n]]
 
-strip pdiff [list [c vdd_left] [g 0 p] $joined [g 1 p] [c a_p] [g 2 p] $joined [g 3 p] [c vdd_gi1]]
+# MP2's drain at the left side is narrowed, because the junction of A sets
+# how far C rises before the next edge at 2 GHz with 150 ps clock slews.
+strip pdiff [list [c a_left narrow] [g 0 p] $joined [g 1 p] [c vdd_st1] [g 2 p] $joined [g 3 p] [c a_p]]
 strip pdiff [list [c vdd_mp3] [g 4 p] [c b_p] [g 5 p] $joined [g 6 p] [c vdd_gi2]]
 strip pdiff [list [c vdd_gi3] [g 13 p] $joined [g 14 p] [c c_p] [g 15 p] [c vdd_mp4]]
 strip pdiff [list [c cn_p] [g 16 p] [c vdd_mp5] [g 17 p] [c q_p] [g 18 p] [c vdd_right]]
-
-# The VDD contacts either side of the NMOS break share one diffusion.
-rowcell::rect pdiff $cut(vdd_gi1) [expr {$p_top - $landing_height}] [expr {$cut(vdd_mp3) + $rule(cont)}] $p_top
 
 # ----------------------------------------------------------------------------
 # Gates, pads and the clock line
@@ -406,32 +412,32 @@ proc bridge_pad {left right x} {
 # Clock line. From MN4A on, no PMOS pad lies above it, so it rises away from
 # the pad of MN5A and MN5B by two gate lengths.
 set clock_rise [expr {2 * $rule(gate_length)}]
-rowcell::rect poly [gx 1] $clock_low [gate_right 10] $clock_high
+rowcell::rect poly [gx 0] $clock_low [gate_right 10] $clock_high
 rowcell::rect poly [gx 10] [expr {$clock_low + $clock_rise}] [gate_right 13] [expr {$clock_high + $clock_rise}]
 
 # CLK gates
-foreach k {1 4 13} {
+foreach k {4 13} {
     piece $k $bottom_end $top_end
 }
-foreach k {7 9} {
+foreach k {1 7 9} {
     piece $k $bottom_end $clock_high
 }
 piece 10 $bottom_end [expr {$clock_high + $clock_rise}]
 
-# CLK pin pad on MP2's gate, on its track
-set clk_track 5
+# CLK pin pad at the start of the clock line. It lies below the line, on D's
+# track, to keep CLK away from A's upper wire.
+set clk_track 4
 set clk_cut [expr {[lindex [rowcell::crossing 0 $clk_track] 1] - $rule(cont) / 2.0}]
-# MP1's gate passes the pin pad of MP2 at Gat.b.
-set pad(clk) [pad 1 $clk_cut [expr {[gate_right 0] + $rule(poly_space) + $rule(cont) / 2.0 + $rule(poly_on_cont) - [gate_centre 1]}]]
+set pad(clk) [pad 0 $clk_cut -$pad_half]
+piece 0 [pad_bottom $clk_cut] $top_end
 
-# D: MP1 left of the clock line, MN1 below it and MG1P1 above it
-set d0_cut  [expr {$n_level + $rule(poly_on_cont)}]
-set pad(d0) [pad 0 $d0_cut -$pad_half]
-piece 0 [pad_bottom $d0_cut] $top_end
+# D: MP1 and MG1P1 bridged above the clock line with one pad, MN1 below it
 set pad(d3) [pad 3 $n_level]
 piece 3 $bottom_end [pad_top $n_level]
 set pad(d2) [pad 2 $p_level_low $away]
 piece 2 [pad_bottom $p_level_low] $top_end
+piece 1 [pad_bottom $p_level_low] $top_end
+rowcell::rect poly [gx 1] [pad_bottom $p_level_low] [gate_right 2] [expr {[pad_bottom $p_level_low] + $rule(gate_length)}]
 
 # B in the first stage: MG1N0 below MN1's diffusion, MG1P0 above the clock line
 set pad(b2) [pad 2 $low_level]
@@ -445,6 +451,17 @@ set a_column [column 8]
 # and its Metal1 is square for the least area with A's landing.
 set a5_shift [expr {[gx 6] - $rule(poly_space) - $rule(cont) / 2.0 - $rule(poly_on_cont) - [gate_centre 5]}]
 set pad(a5p) [pad 5 $p_level_low $a5_shift both]
+# The pad shares part of its Metal1 with A's landing on column 8, so it grows
+# up until the two together reach the least Metal1 area.
+set a5_left   [expr {$pad(a5p) - $rule(cont) / 2.0 - $rule(m1_endcap)}]
+set a5_right  [expr {$pad(a5p) + $rule(cont) / 2.0 + $rule(m1_endcap)}]
+set a5_shared [expr {(min($a5_right, $a_column + $landing_half) - max($a5_left, $a_column - $landing_half)) * 2 * $landing_across}]
+set a5_height [expr {($rule(m1_area) - 4 * $landing_half * $landing_across + $a5_shared) / ($a5_right - $a5_left)}]
+set a5_top    [expr {[top $p_level_low] + $rule(m1_endcap)}]
+set a5_bottom [expr {$p_level_low - $rule(m1_endcap)}]
+if {$a5_bottom + $a5_height > $a5_top} {
+    rowcell::wire $a5_left $a5_bottom $a5_right [expr {$a5_bottom + ceil($a5_height / $rule(grid)) * $rule(grid)}]
+}
 piece 5 [pad_bottom $p_level_low] $top_end
 set pad(a5n) [bridge_pad 5 6 $a_column]
 
@@ -488,7 +505,7 @@ foreach name [array names cut] {
 }
 
 # signal contacts with their patches
-foreach {name kind} {a_p pdc b_p pdc c_p pdc q_p pdc cn_p pdc a_n ndc b_n ndc b_gi2 ndc c_st3 ndc c_gi3 ndc q_n ndc cn_n ndc} {
+foreach {name kind} {a_left pdc a_p pdc b_p pdc c_p pdc q_p pdc cn_p pdc a_n ndc b_n ndc b_gi2 ndc c_st3 ndc c_gi3 ndc q_n ndc cn_n ndc} {
     set x $cut($name)
     if {$kind eq "ndc"} {
         rowcell::cut ndc $x $n_cut
@@ -541,8 +558,6 @@ proc jumper {x ys} {
     rowcell::rect m2 [expr {$x - $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
         [expr {$x + $::row(m2_width) / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
 }
-set landing_half   [expr {$rule(via1) / 2.0 + $rule(m1_endcap_via1)}]
-set landing_across [expr {$rule(via1) / 2.0 + $rule(m1_on_via1)}]
 
 # C's jumper beside MN4A and C_N's beside MP7 must stay clear of those gates.
 foreach {k track} {10 13 16 21} {
@@ -558,26 +573,26 @@ proc cright {name} {
     expr {$::cut($name) + $::rule(cont)}
 }
 
-# D: MP1's pad to MN1's along one wire, up to MG1P1 across the clock line
-set d_y [mid $d0_cut]
-hwire [expr {$pad(d0) - $rule(cont) / 2.0 - $rule(m1_endcap)}] [expr {$pad(d3) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $d_y
-vwire $pad(d2) [expr {$d_y - $rule(m1_width) / 2.0}] [top $p_level_low]
+# D: down from the shared pad across the clock line, and along the pin's
+# track over MN1's pad. The pin keeps clear of the CLK pin's columns.
+set d_track 4
+set d_pad [rowcell::landing 4 $d_track]
+lassign $d_pad - d_pin_bottom d_pin_right d_pin_top
+set d_right [expr {max($d_pin_right, $pad(d3) + $rule(cont) / 2.0 + $rule(m1_endcap))}]
+vwire $pad(d2) $d_pin_bottom [top $p_level_low]
+rowcell::wire [expr {$pad(d2) - $rule(m1_width) / 2.0}] $d_pin_bottom $d_right $d_pin_top
 
-# The D wire is widened under the pin up to MG1P1's rise, so no notch is left
-# between them.
-lassign [rowcell::landing 4 4] - - d_pin_right d_pin_top
-rowcell::wire [expr {$pad(d2) - $rule(m1_width) / 2.0}] [expr {$d_y - $rule(m1_width) / 2.0}] $d_pin_right $d_pin_top
-
-# A: both contacts of the first stage, over the upper level to column 6,
+# A: the three contacts of the first stage, over the upper level to column 6,
 # down and under MN3A to the shared pad of MN2A and MN2B, and up to MG2P1
 set a_up   [column 3]
 set a_down [column 6]
 set a_gate [column 8]
 rowcell::wire [expr {$a_up - $landing_half}] [expr {$n_cut - $rule(m1_endcap)}] [cright a_n] $n_patch_top
 jumper $a_up [list $y_ncut $y_ph]
-rowcell::wire $cut(a_p) [expr {$y_ph - $landing_across}] [expr {$a_up + $landing_half}] [expr {$y_ph + $landing_across}]
-vwire [cx a_p] [expr {$y_ph - $rule(m1_width) / 2.0}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
-hwire $cut(a_p) [expr {$a_down + $landing_half}] $y_ph
+foreach name {a_left a_p} {
+    vwire [cx $name] [expr {$y_ph - $rule(m1_width) / 2.0}] [expr {$p_cut + $rule(cont) + $rule(m1_endcap)}]
+}
+hwire $cut(a_left) [expr {$a_down + $landing_half}] $y_ph
 jumper $a_down [list $y_ph $y_n]
 hwire [expr {$a_down - $landing_half}] [expr {$pad(a5n) + $rule(cont) / 2.0 + $rule(m1_endcap)}] $y_n
 jumper $a_gate [list $y_n $y_pl]
@@ -675,8 +690,6 @@ rowcell::strap $cut(q_p) [expr {$n_cut - $rule(m1_endcap)}] [expr {$p_cut + $rul
 # ----------------------------------------------------------------------------
 
 set clk_pad [rowcell::span [rowcell::landing 1 $clk_track] [rowcell::landing 2 $clk_track]]
-lset clk_pad 2 [expr {max([lindex $clk_pad 2], $pad(clk) + $rule(cont) / 2.0 + $rule(m1_endcap))}]
-set d_pad   [rowcell::landing 4 4]
 set q_track 5
 set q_pad   [rowcell::span [rowcell::landing 23 $q_track] [rowcell::landing 24 $q_track]]
 foreach shape [list $clk_pad $d_pad $q_pad] {
