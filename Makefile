@@ -33,7 +33,7 @@ VERILOG   := $(CHARACTERISED:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl) char/cells.table $(LIMITS)
 
 .PHONY: all template cdl layout views cells extract lib liberty verilog block study signoff \
-        klvs unit pending test clean
+        klvs pins unit pending test clean
 .DELETE_ON_ERROR:
 
 # ============================================================================
@@ -42,7 +42,7 @@ CHAR      := $(wildcard char/*.tcl) char/cells.table $(LIMITS)
 
 all: cells signoff
 
-test: all klvs unit pending
+test: all pins klvs unit pending
 
 cells:
 	@$(STAGE) cells $(MAKE) --no-print-directory views
@@ -131,6 +131,11 @@ klvs: cells
 
 unit:
 	@$(STAGE) tests tclsh tests/run.tcl
+
+# Pin rule of the row template on the committed LEF files, which signoff
+# holds equal to the rebuilt ones
+pins:
+	@$(STAGE) pins tclsh scripts/pin_rule.tcl template/sg13g2_row.tcl $(CELLS:%=lef/%.lef)
 
 pending:
 	@echo "signoff/pending:"

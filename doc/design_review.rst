@@ -304,7 +304,7 @@ The case below was found in the extracted netlist of the first layout of tspckdf
    * - 37
      - The extracted capacitance from CLK is 0.354 fF to A, 0.871 fF to B and 0.473 fF to C, against the 0.2 fF of the coupling rule, although no wire of A, B or C runs beside CLK at the 0.18 um minimum (the closest is 0.26 um). About half of it comes from the sidewalls of poly gates that lie beside CLK's gates in the same series stacks (about 0.15 fF to A, 0.15 fF to B and 0.26 fF to C), the rest from CLK's Metal1 bars. Rerouting the Metal1 and widening to 24 and 25 sites reached 0.275, 0.794 and 0.350 fF at best. Every bench row of tspckdff_1 passes on the extracted netlist with the coupling as drawn.
      - medium
-     - A second layout at 25 sites carries CLK on one poly line along the channel, which every CLK gate meets and no other gate crosses, so CLK has Metal1 only at its pin (section 9). The extracted coupling is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C.
+     - A second layout at 25 sites carries CLK on one poly line along the channel, which every CLK gate meets and no other gate crosses, so CLK has Metal1 only at its pin (section 9). The extracted coupling was 0.159 fF to A, 0.189 fF to B and 0.135 fF to C, and is 0.192, 0.190 and 0.135 fF after the first stage was redrawn for the pin rule (finding 51).
      - Project row clk_coupling_tspckdff_1 (bench coupling_k), passed.
 
 9 Findings of the second layout of tspckdff_1
@@ -334,17 +334,17 @@ The second layout of tspckdff_1 (25 sites, 12.00 um) carries CLK on one poly lin
    * - 40
      - B and C routed on the two Metal1 levels above the clock line, one over the other at 0.23 um for about 4.5 um, and their Metal2 jumpers on neighbouring tracks. The extracted B to C capacitance was 1.27 to 1.68 fF (0.65 fF in the first layout), and at ss with the 150 ps triangle the capture row read 0: C reached 0.83 to 0.92 V where 0.97 V is needed. The schematic passed.
      - high
-     - B runs at the contacts' level wherever no PMOS lies above it and passes GI2's VDD strap on a short Metal2 step, C leaves stage 3 on the low level below the clock line, the jumpers of B and C are two tracks apart, and a VDD wire lies between B and the clock line over stage 3. B to C is 0.63 fF, and at ss C reaches 1.03 V and falls to 0.05 V against 0.97 V and 0.11 V.
+     - B runs at the contacts' level wherever no PMOS lies above it and passes GI2's VDD strap on a short Metal2 step, C leaves stage 3 on the low level below the clock line, the jumpers of B and C are two tracks apart, and a VDD wire lies between B and the clock line over stage 3. B to C is 0.63 fF, and at ss C reaches 1.03 V and falls to 0.05 V against 0.97 V and 0.11 V. After the redraw of finding 51, C reaches 0.99 V.
      - Project row capture_2ghz_slow_edge at every corner, and the capture and divider rows.
    * - 41
      - Three series orders of the keepers block the layout: GI1's PMOS (MG1P0 at A), GI2's PMOS (MG2P0 at B) and GI3's NMOS (MG3N0 at C). Each puts a gate of A, B or C beside a CLK gate or between B's and C's wires.
      - low
-     - The orders are turned round: MG1P1 (gate D) at A, MG2P1 (gate A) at B and MG3N1 (gate B) at C. The function is the same, and only the charge that k1p, k2p and k3n share with A, B and C differs. Schematic and CDL were changed with the layout.
+     - The orders are turned round: MG1P1 (gate D) at A, MG2P1 (gate A) at B and MG3N1 (gate B) at C. The function is the same, and only the charge that k1p, k2p and k3n share with A, B and C differs. Schematic and CDL were changed with the layout. The redraw of finding 51 puts GI1's PMOS back in the architecture's order (MG1P0, gate B, at A), because its new diffusion order needs it, and with MG1P1 at A, C reached only 0.89 V in capture_2ghz_slow_edge at ss.
      - Spec rows keeper_hold_high, keeper_hold_low, capture, capture_mismatch and glitch_keeper and the project rows of tspckdff_1 at every corner, and the faults gi1_open, gi2_open and gi3_open.
    * - 42
-     - The clock line is about 7.4 um of silicided poly 0.13 um wide, about 57 squares or 400 ohm at the kit's 7 ohm per square. Magic's capacitance-only extraction leaves it out, so no bench sees it. With about 6 fF of CLK gates spread along it, the far end lags the pin by roughly 0.5 x 400 ohm x 6 fF = 1.2 ps.
+     - The clock line is about 7.4 um of silicided poly 0.13 um wide (7.9 um since the redraw of finding 51), about 57 squares or 400 ohm at the kit's 7 ohm per square (61 squares or 425 ohm). Magic's capacitance-only extraction leaves it out, so no bench sees it. With about 6 fF of CLK gates spread along it, the far end lags the pin by roughly 0.5 x 400 ohm x 6 fF = 1.2 ps.
      - low
-     - None in the layout. The lag is small beside the 20 ps clock edges of the rows. The independent review of section 10 put the line into the extracted netlist as a ladder and found at most 1.9 ps of skew with 20 ps edges (finding 48).
+     - None in the layout. The lag is small beside the 20 ps clock edges of the rows. The independent review of section 10 put the 7.4 um line into the extracted netlist as a ladder and found at most 1.9 ps of skew with 20 ps edges (finding 48).
      - No row. The ladder runs of finding 48.
    * - 43
      - The second layout is 25 sites (12.00 um, 45.36 um2), 86% of the area of sg13g2_dfrbp_1, against the goal of 80% (11.1 um). The first layout was 23 sites but failed the coupling rule.
@@ -399,5 +399,10 @@ The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the se
    * - 50
      - D's Metal1 runs from MP1's pad at gate column 0 to MN1's at column 3, so D's pin in the LEF covers the Metal2 columns at 0.48, 0.96, 1.44 and 1.92 um, and CLK's pin uses 0.48 and 0.96. The pin rule of the architecture, section 2 (Row template), allows no pin's Metal1 over another pin's column. D has one column of its own, CLK and Q two each. The first layout broke the rule too, with CLK's Metal1 under D's columns. Metal2 is also used inside the cell on 11 of the 25 columns (14 shapes), against none in tspcdff_1 and sg13g2_dfrbp_1.
      - medium
-     - None yet. The first stage must be drawn in another order, so that D's gates do not lie on both sides of CLK's pin.
-     - project:review:tspckdff_1_pins in signoff/pending, and project:block:dense_pin_access.
+     - The first stage is drawn in another order (finding 51). MP2 stands at gate column 0, and the CLK pin sits on its gate at the start of the clock line, on Metal1 track 4 below the line and on the columns at 0.48 and 0.96 um. MP1 and MG1P1 share one pad above the line, so D's Metal1 runs from 1.39 to 2.195 um, over D's own columns at 1.44 and 1.92 um. A's Metal2 jumper lies on 1.44, so the router can reach D on 1.92 alone. Moving B's jumper from 2.40 to 3.36 um gave D a second free column but raised A to B from 0.89 to 1.11 fF, so D keeps one. Q keeps 11.04 and 11.52 um. The Metal2 inside the cell now lies on 10 columns, with one short step.
+     - ``scripts/pin_rule.tcl`` in ``make test`` checks every committed LEF, with its cases in ``tests/pin_rule.test``. project:block:dense_pin_access stays pending.
+   * - 51
+     - The first stage redrawn for the pin rule (finding 50) puts A's second drain at the cell's left side, and the larger junction of A slows its rise. In capture_2ghz_slow_edge at ss, C reached 0.925 V before the next edge, against the 0.972 V needed.
+     - medium
+     - MP2's drain is narrowed to its contact's landing from Act.c (0.23 um) beyond the gate. C reaches 0.990 V, 18 mV above the limit, where the second layout reached 1.033 V. The review's ladder of finding 48 lowered that figure by 17 mV in the second layout, so with the clock line's resistance the margin is close to none.
+     - Project row capture_2ghz_slow_edge at every corner, passed.

@@ -15,7 +15,7 @@ tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must
 
 The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
-tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C against 0.2 fF (signoff's coupling_k run in the `.ci/run` of commit 2f40923). It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). Its D pin's Metal1 lies under CLK's pin columns, against the pin rule of the row template (design review, finding 50). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
+tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C against 0.2 fF (signoff's coupling_k run in the `.ci/run` of commit 2f40923). It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). Its CLK pin sits at the start of the clock line on the Metal2 columns at 0.48 and 0.96 um, and D's Metal1 covers 1.44 and 1.92 um, of which only 1.92 is free of the cell's Metal2 (design review, findings 50 and 51). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
 
 ## 2 Views
 
@@ -57,7 +57,7 @@ Two commands are used. `make` builds every view of every cell and runs `signoff 
 make
 ```
 
-`make test` also runs the kit's KLayout LVS deck on every cell (summary in `build/klvs/summary.txt`), the project's own tests, and prints the pending list. CI runs it through `.ci/run`.
+`make test` also runs the kit's KLayout LVS deck on every cell (summary in `build/klvs/summary.txt`), checks the pin rule of the row template on the committed LEF files (`scripts/pin_rule.tcl`, which prints the Metal2 columns that each pin covers and those that no Metal2 of the cell crosses), runs the project's own tests, and prints the pending list. CI runs it through `.ci/run`.
 
 ```
 make test
