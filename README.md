@@ -15,7 +15,7 @@ tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must
 
 The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
-tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.159 fF to A, 0.189 fF to B and 0.135 fF to C against 0.2 fF (signoff's coupling_k run in the `.ci/run` of commit 2f40923). It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). Its CLK pin sits at the start of the clock line on the Metal2 columns at 0.48 and 0.96 um, and D's Metal1 covers 1.44 and 1.92 um, of which only 1.92 is free of the cell's Metal2 (design review, findings 50 and 51). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
+tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.192 fF to A, 0.190 fF to B and 0.135 fF to C against 0.2 fF (signoff's coupling_k run in the `.ci/run` of commit 3787f1b). It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). Its CLK pin sits at the start of the clock line on the Metal2 columns at 0.48 and 0.96 um, and D's Metal1 covers 1.44 and 1.92 um, of which only 1.92 is free of the cell's Metal2 (design review, findings 50 and 51). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
 
 ## 2 Views
 
@@ -99,15 +99,16 @@ The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18
 
 ## 6 Build times
 
-The stage minutes of the `.ci/run` of commit 2f40923 on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
+The stage minutes of the `.ci/run` of commit 3787f1b on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
 
 | Stage | Minutes |
 |---|---|
 | package check | 0.00 |
-| cells (CDL, layout, LEF) | 0.01 |
+| cells (CDL, layout, LEF) | 0.02 |
 | extract | 0.02 |
-| lib (three corners, 468 to 518 ngspice runs each) | 3.39 |
-| signoff run, three faults included | 7.45 |
-| KLayout LVS | 0.10 |
-| own tests | 1.99 |
-| total | 12.97 |
+| lib (three corners, 468 to 518 ngspice runs each) | 4.37 |
+| signoff run, three faults included | 7.95 |
+| pin rule | 0.00 |
+| KLayout LVS | 0.16 |
+| own tests | 2.17 |
+| total | 14.72 |
