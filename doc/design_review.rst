@@ -229,7 +229,7 @@ The cases below were found while sizing and building tspckdff_1 and its benches.
    * - 28
      - The capture sequence at 2 GHz with 100 fF on Q and a clock slew of 150 ps (20% to 80%), the largest that signoff allows at a register's clock pin. On the schematic at the slow corner the cell never captures the 0 that follows the run of 1s, and C stays low, while it works with slews up to 135 ps. The extracted cell fails the case at tt and ss and passes it at ff. Every corner passes with the 20 ps edges that the receiver gives.
      - medium
-     - The capture bench did not draw the triangle (finding 38), and with the triangle restored the extracted cell failed at ss only, where B was precharged too little in the short time that CLK spends low. MP3 is 1.12 um (it was 0.84 um), so B is precharged near the bottom of the triangle. The case is kept as a row of its own.
+     - The capture bench did not draw the triangle (finding 38), and with the triangle restored the extracted cell failed at ss only, where B was precharged too little in the short time that CLK spends low. MP3 is 1.12 um (it was 0.84 um), so B is precharged near the bottom of the triangle. The case is kept as a row of its own. MP3 is drawn as one finger, although the architecture draws a width above 0.84 um as fingers of equal width. Two fingers of 0.56 um would put a second CLK gate in the PMOS row beside the gates of A and C in stage 2, where finding 39 gives 70 to 160 aF for each such pair of columns. That layout was not drawn.
      - Project row capture_2ghz_slow_edge on the extracted cell at every corner, passed after the second layout of tspckdff_1 (section 9).
    * - 29
      - GI1 without its pull-up half (MG1P0 and MG1P1). A collapses during the clock-high stop after a captured 0 with D low, but GI2 still keeps B low, so Q is kept and both locked hold figures stay 1.
