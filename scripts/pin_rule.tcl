@@ -9,17 +9,15 @@
 # crosses. Two free columns are asked for only where the width allows, so a
 # pin with one is printed, not failed.
 
-proc fail {message} {
-    puts stderr "pin_rule: $message"
-    exit 1
-}
+# The LEF reader of the template generator, whose own run is guarded
+source [file join [file dirname [info script]] .. template measure.tcl]
 
 proc read_text {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path]
-    set text [read $channel]
+    set text [::read $channel]
     close $channel
     return $text
 }
@@ -39,94 +37,24 @@ proc columns_of {template} {
     list $row(m2_pitch) $row(m2_offset)
 }
 
-# ============================================================================
-# LEF
-# ============================================================================
-
-# Returns a dict: macro, width, pins (name -> Metal1 rectangles), use (name ->
-# USE) and blocks (Metal2 obstruction rectangles).
-proc read_lef {path} {
-    set cell [dict create macro "" width "" pins {} use {} blocks {}]
-    set place outside
-    set layer ""
-    set pin ""
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} [string map {; " ; "} $line]]
-        if {[llength $words] == 0} {
-            continue
-        }
-        set where "$path:$number"
-        switch -- [lindex $words 0] {
-            MACRO {
-                if {[dict get $cell macro] ne ""} {
-                    fail "$where: a second MACRO; one cell a file"
-                }
-                dict set cell macro [lindex $words 1]
-                set place macro
-            }
-            SIZE {
-                if {[llength $words] < 4 || ![string is double -strict [lindex $words 1]]} {
-                    fail "$where: SIZE not understood: [string trim $line]"
-                }
-                dict set cell width [lindex $words 1]
-            }
-            PIN {
-                set pin [lindex $words 1]
-                if {$pin eq "" || [dict exists [dict get $cell pins] $pin]} {
-                    fail "$where: PIN without a name, or named twice"
-                }
-                dict set cell pins $pin {}
-                dict set cell use $pin SIGNAL
-                set place pin
-                set layer ""
-            }
-            USE {
-                if {$place eq "pin"} {
-                    dict set cell use $pin [lindex $words 1]
-                }
-            }
-            OBS {
-                set place obs
-                set layer ""
-            }
-            LAYER {
-                set layer [lindex $words 1]
-            }
-            RECT {
-                set box [lrange $words 1 4]
-                if {[llength $words] != 6 || [lindex $words 5] ne ";"} {
-                    fail "$where: RECT not understood: [string trim $line]"
-                }
-                foreach value $box {
-                    if {![string is double -strict $value]} {
-                        fail "$where: RECT not understood: [string trim $line]"
-                    }
-                }
-                lassign $box x1 y1 x2 y2
-                if {$x2 < $x1 || $y2 < $y1} {
-                    fail "$where: RECT corners out of order: [string trim $line]"
-                }
-                if {$place eq "pin" && $layer eq "Metal1"} {
-                    dict with cell {
-                        dict lappend pins $pin $box
-                    }
-                } elseif {$place eq "obs" && $layer eq "Metal2"} {
-                    dict lappend cell blocks $box
-                }
-            }
-            END {
-                if {$place eq "pin" && [lindex $words 1] eq $pin} {
-                    set place macro
-                } elseif {$place eq "obs" && [llength $words] == 1} {
-                    set place macro
-                }
-            }
-        }
+# A cell's LEF is named after it. Returns a dict: macro, width, pins (name ->
+# Metal1 rectangles), use (name -> USE) and blocks (Metal2 obstructions).
+proc read_cell {path} {
+    set name [file rootname [file tail $path]]
+    set macro [dict get [lef::read $path [list [list MACRO $name]]] MACRO $name]
+    set cell [dict create macro $name width [lindex [dict get $macro size] 0] pins {} use {} blocks {}]
+    dict for {pin port} [dict get $macro pins] {
+        set use [string toupper [dict get $port use]]
+        dict set cell use $pin [expr {$use eq "" ? "SIGNAL" : $use}]
+        dict set cell pins $pin [lmap rect [dict get $port rects] {
+            if {[lindex $rect 0] ne "Metal1"} continue
+            lrange $rect 1 end
+        }]
     }
-    if {[dict get $cell macro] eq "" || [dict get $cell width] eq ""} {
-        fail "$path: no MACRO with a SIZE"
+    foreach rect [dict get $macro obs] {
+        if {[lindex $rect 0] eq "Metal2"} {
+            dict lappend cell blocks [lrange $rect 1 end]
+        }
     }
     return $cell
 }
@@ -227,14 +155,24 @@ proc check_cell {cell pitch offset} {
 # Main
 # ============================================================================
 
-if {[llength $argv] < 2} {
-    fail "usage: tclsh scripts/pin_rule.tcl TEMPLATE LEF ..."
+proc check_files {arguments} {
+    if {[llength $arguments] < 2} {
+        fail "usage: tclsh scripts/pin_rule.tcl TEMPLATE LEF ..."
+    }
+    lassign [columns_of [lindex $arguments 0]] pitch offset
+    set problems {}
+    foreach path [lrange $arguments 1 end] {
+        if {![file isfile $path]} {
+            fail "cannot read $path"
+        }
+        lappend problems {*}[check_cell [read_cell $path] $pitch $offset]
+    }
+    return $problems
 }
-lassign [columns_of [lindex $argv 0]] pitch offset
 
-set problems {}
-foreach path [lrange $argv 1 end] {
-    lappend problems {*}[check_cell [read_lef $path] $pitch $offset]
+if {[catch {check_files $argv} problems]} {
+    puts stderr "pin_rule: $problems"
+    exit 1
 }
 foreach problem $problems {
     puts stderr "pin_rule: $problem"

@@ -214,7 +214,7 @@ proc lef::read_site {name} {
 
 proc lef::read_macro {name} {
     set context "MACRO $name"
-    set macro [dict create size {} pins {}]
+    set macro [dict create size {} pins {} obs {}]
     while {[peek] ne "END"} {
         set word [token $context]
         switch -- [string toupper $word] {
@@ -223,10 +223,7 @@ proc lef::read_macro {name} {
                 dict set macro pins $pin [read_pin $pin "PIN $pin of $name"]
             }
             OBS {
-                while {[peek] ne "END"} {
-                    statement [token "OBS of $name"] "OBS of $name"
-                }
-                token $context
+                dict set macro obs [read_port "OBS of $name"]
             }
             default {
                 set words [statement $word $context]
@@ -274,7 +271,7 @@ proc lef::read_pin {pin context} {
     return [dict create use $use rects $rects]
 }
 
-# Port geometry as {layer x1 y1 x2 y2}
+# Port or obstruction geometry as {layer x1 y1 x2 y2}
 proc lef::read_port {context} {
     set rects {}
     set layer ""
@@ -298,8 +295,10 @@ proc lef::read_port {context} {
                     }
                 }
                 lassign $values x1 y1 x2 y2
-                lappend rects [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+                if {$x2 < $x1 || $y2 < $y1} {
+                    fail "[where]: RECT in $context has its corners out of order: '$words'"
+                }
+                lappend rects [list $layer $x1 $y1 $x2 $y2]
             }
             POLYGON - PATH {
                 fail "[where]: [lindex $words 0] in $context is not read, only RECT"
