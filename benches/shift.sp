@@ -30,17 +30,17 @@ vclk  clk  0  pulse(0 {vdd} {t0 - ramp/2} {ramp} {ramp} {max(clock_period/2 - ra
 * ----------------------------------------------------------------------------
 
 * The first flip-flop captures 1 0 0 0 1 1 1 0 0 1 0 0 0 at edges 0 to 12.
-* Its D is driven by sg13g2_buf_1 and changes half a period before each edge.
+* Its D is driven by sg13g2_buf_1, starts at 1 and changes half a period
+* before each edge.
 .param ramp_data    = {20p/0.6}
 .param lead         = {clock_period/2}
-.param e0           = {t0 - lead}
 .param e1           = {t0 + clock_period - lead}
 .param e4           = {t0 + 4*clock_period - lead}
 .param e7           = {t0 + 7*clock_period - lead}
 .param e9           = {t0 + 9*clock_period - lead}
 .param e10          = {t0 + 10*clock_period - lead}
 
-vdata  data  0  pwl(0 0 {e0} 0 {e0 + ramp_data} {vdd}
+vdata  data  0  pwl(0 {vdd}
 +                  {e1} {vdd} {e1 + ramp_data} 0 {e4} 0 {e4 + ramp_data} {vdd}
 +                  {e7} {vdd} {e7 + ramp_data} 0 {e9} 0 {e9 + ramp_data} {vdd}
 +                  {e10} {vdd} {e10 + ramp_data} 0)
