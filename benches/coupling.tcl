@@ -1,23 +1,30 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# coupling.tcl    wiring capacitance from CLK to A, B and C
+# coupling.tcl    wiring capacitance from the clock nets to A, B and C
 # ----------------------------------------------------------------------------
-# usage: tclsh benches/coupling.tcl ?CELL?    reads the netlist in $SIGNOFF_NETLIST
+# usage: tclsh benches/coupling.tcl ?CELL ?CLOCK ...??    reads $SIGNOFF_NETLIST
 
 proc fail {message} {
     puts stderr "coupling.tcl: $message"
     exit 1
 }
 
-set cell tspcdff_1
-if {[llength $argv] > 1} {
-    fail "usage: tclsh benches/coupling.tcl ?CELL?"
-}
-if {[llength $argv] == 1} {
+# Every net that carries the clock inside the cell is named, and its
+# capacitance to each node is added to that node's figure.
+set cell   tspcdff_1
+set clocks {clk}
+if {[llength $argv] >= 1} {
     set cell [lindex $argv 0]
 }
-set clock  clk
+if {[llength $argv] >= 2} {
+    set clocks [lmap name [lrange $argv 1 end] {string tolower $name}]
+}
 set nodes  {a b c}
+foreach name $clocks {
+    if {$name in $nodes} {
+        fail "usage: tclsh benches/coupling.tcl ?CELL ?CLOCK ...??, and $name is a node, not a clock"
+    }
+}
 
 # ============================================================================
 # Reading SPICE
@@ -51,7 +58,7 @@ set ports [dict get $subcircuit ports]
 set body  [dict get $subcircuit lines]
 
 # ============================================================================
-# Capacitance to CLK
+# Capacitance to the clock nets
 # ============================================================================
 
 set present [dict create]
@@ -88,14 +95,14 @@ foreach entry $body {
     set two [netlist::net $two]
     dict set present $one 1
     dict set present $two 1
-    if {$one eq $clock && [dict exists $total $two]} {
+    if {$one in $clocks && [dict exists $total $two]} {
         dict set total $two [expr {[dict get $total $two] + $farad}]
-    } elseif {$two eq $clock && [dict exists $total $one]} {
+    } elseif {$two in $clocks && [dict exists $total $one]} {
         dict set total $one [expr {[dict get $total $one] + $farad}]
     }
 }
 
-foreach node [concat $clock $nodes] {
+foreach node [concat $clocks $nodes] {
     if {![dict exists $present $node]} {
         fail "node [string toupper $node] is not in subcircuit $cell"
     }

@@ -406,3 +406,23 @@ The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the se
      - medium
      - MP2's drain is narrowed to its contact's landing from Act.c (0.23 um) beyond the gate. C reaches 0.990 V, 18 mV above the limit, where the second layout reached 1.033 V. The review's ladder of finding 48 lowered that figure by 17 mV in the second layout, so with the clock line's resistance the margin is close to none.
      - Project row capture_2ghz_slow_edge at every corner, passed.
+
+11 Findings of the shift register of tspcdff_1
+==============================================
+
+The finding below came from two extracted tspcdff_1 in a shift register on one clock net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 52
+     - At ff, 1.32 V, 125 C with 400 ps clock slews the second flip-flop takes the new value.
+     - high
+     - Two inverters buffer CLK, and every clocked device switches on CLKI.
+     - Project row shift_slow_clock, passed at every corner.

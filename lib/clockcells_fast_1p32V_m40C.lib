@@ -63,40 +63,40 @@ library (clockcells_fast_1p32V_m40C) {
     index_1 ("0.01, 0.08, 0.5");
   }
   cell (tspcdff_1) {
-    area : 21.7728;
+    area : 30.8448;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 1.06489e+07;
+    cell_leakage_power : 1.06491e+07;
     leakage_power () {
-      value : 1.15286e+07;
+      value : 1.15289e+07;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.15286e+07;
+      value : 1.15289e+07;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
-      value : 1.95378e+07;
+      value : 1.95379e+07;
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 575.458;
+      value : 836.459;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 1.15285e+07;
+      value : 1.15289e+07;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 1.15286e+07;
+      value : 1.15289e+07;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
-      value : 575.458;
+      value : 836.46;
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.95378e+07;
+      value : 1.9538e+07;
       when : "CLK&D&!IQ";
     }
     pin (Q) {
@@ -111,44 +111,44 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0330067, 0.0377667, 0.0514667, 0.0867267, 0.207567", \
-            "0.0407033, 0.0454233, 0.0590733, 0.0944133, 0.215343", \
-            "0.05532, 0.06008, 0.07382, 0.10915, 0.23016", \
-            "0.07127, 0.07427, 0.09054, 0.12801, 0.24688", \
-            "0.06958, 0.07335, 0.08581, 0.13326, 0.2538" \
+            "0.0678467, 0.0730067, 0.0867667, 0.122107, 0.242937", \
+            "0.0760033, 0.0807633, 0.0945133, 0.129843, 0.250743", \
+            "0.09072, 0.0955, 0.10931, 0.14466, 0.26558", \
+            "0.11074, 0.11562, 0.12959, 0.16425, 0.28617", \
+            "0.13934, 0.14404, 0.15767, 0.19247, 0.31353" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01098, 0.01571, 0.03234, 0.0818, 0.25704", \
-            "0.01105, 0.01577, 0.03244, 0.08182, 0.25705", \
-            "0.01292, 0.01724, 0.03325, 0.08193, 0.25706", \
-            "0.01792, 0.02224, 0.03591, 0.08324, 0.25748", \
-            "0.02858, 0.03389, 0.04735, 0.08607, 0.25853" \
+            "0.01128, 0.01599, 0.03256, 0.08188, 0.25709", \
+            "0.01131, 0.01593, 0.03254, 0.08189, 0.25709", \
+            "0.01132, 0.01597, 0.03257, 0.08189, 0.25709", \
+            "0.01139, 0.01603, 0.03258, 0.08191, 0.25709", \
+            "0.01159, 0.0162, 0.03273, 0.08193, 0.25709" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0574267, 0.0618467, 0.0740267, 0.104407, 0.207367", \
-            "0.0646167, 0.0690467, 0.0812267, 0.111617, 0.214467", \
-            "0.0731467, 0.0776267, 0.0898867, 0.120247, 0.223067", \
-            "0.0793467, 0.0837567, 0.0959367, 0.126217, 0.229167", \
-            "0.0842667, 0.0887567, 0.101047, 0.131367, 0.234267" \
+            "0.0911767, 0.0955867, 0.107817, 0.138167, 0.241167", \
+            "0.0992467, 0.103667, 0.115897, 0.146247, 0.249167", \
+            "0.114557, 0.118977, 0.131187, 0.161587, 0.264567", \
+            "0.135837, 0.140267, 0.152507, 0.182907, 0.286067", \
+            "0.163307, 0.167837, 0.180287, 0.210667, 0.313667" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01079, 0.0146, 0.02794, 0.06758, 0.2096", \
-            "0.01095, 0.01473, 0.02796, 0.0676, 0.2095", \
-            "0.01108, 0.01486, 0.02804, 0.06762, 0.2095", \
-            "0.01088, 0.01462, 0.02793, 0.06754, 0.2097", \
-            "0.01149, 0.01523, 0.0283, 0.0677, 0.2096" \
+            "0.01092, 0.01474, 0.02802, 0.06761, 0.2096", \
+            "0.01097, 0.01474, 0.02798, 0.06762, 0.2096", \
+            "0.01095, 0.01473, 0.02802, 0.06762, 0.2096", \
+            "0.01098, 0.0147, 0.02798, 0.06761, 0.2096", \
+            "0.01099, 0.01475, 0.02801, 0.0676, 0.2096" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00454084, 0.00471671, 0.00503906, 0.00524739, 0.00540873", \
-            "0.00437052, 0.0045017, 0.00477647, 0.00503507, 0.00517761", \
-            "0.00426782, 0.00432792, 0.00451244, 0.00476905, 0.00496371", \
-            "0.0044931, 0.00437303, 0.00451759, 0.00481949, 0.0049308", \
-            "0.00527511, 0.0049447, 0.0047197, 0.00503074, 0.00523717" \
+            "0.02266, 0.0228761, 0.0231884, 0.0234319, 0.023577", \
+            "0.0223129, 0.0224542, 0.0227426, 0.0230018, 0.0231454", \
+            "0.0222677, 0.0224257, 0.0227349, 0.022974, 0.023074", \
+            "0.0230459, 0.0230363, 0.0233558, 0.0234617, 0.0237629", \
+            "0.0267218, 0.0266303, 0.0269994, 0.0268736, 0.0270717" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00948003, 0.00963304, 0.00991313, 0.0101998, 0.0103913", \
-            "0.00897665, 0.00910754, 0.00936007, 0.00961938, 0.00986927", \
-            "0.00875371, 0.0088831, 0.00914463, 0.00937662, 0.00958814", \
-            "0.00973439, 0.00987059, 0.0101433, 0.0103693, 0.010487", \
-            "0.0138949, 0.0140041, 0.0142459, 0.0145121, 0.0147054" \
+            "0.0268092, 0.0269508, 0.0272252, 0.0274793, 0.0275873", \
+            "0.0264432, 0.026578, 0.0268402, 0.0271013, 0.0273194", \
+            "0.0262756, 0.0264159, 0.0266837, 0.0269385, 0.0271574", \
+            "0.0268017, 0.0269366, 0.0272109, 0.0274934, 0.0277692", \
+            "0.0302991, 0.0303361, 0.0301622, 0.0304335, 0.0306744" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00667233;
-      rise_capacitance : 0.00667233;
-      fall_capacitance : 0.00666211;
+      capacitance : 0.0035352;
+      rise_capacitance : 0.00353106;
+      fall_capacitance : 0.0035352;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0328125, 0.065239, 0.0645465" \
+            "0.0296875, 0.0621841, 0.126073" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0398438, 0.0718338, 0.182467" \
+            "0.0609375, 0.0821976, 0.176148" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00474666, 0.00407594, 0.00395794, 0.00550643, 0.0148723" \
+            "0.0225963, 0.0222267, 0.0225126, 0.0230106, 0.0289675" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0123925, 0.0121434, 0.0123373, 0.0137011, 0.0176182" \
+            "0.0233902, 0.0231044, 0.0231582, 0.024028, 0.0273447" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00241524;
-      rise_capacitance : 0.00233134;
-      fall_capacitance : 0.00241524;
+      capacitance : 0.00244282;
+      rise_capacitance : 0.00236833;
+      fall_capacitance : 0.00244282;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0132812, -0.00117187, 0.0189453", \
-            "0.0265625, 0.0144531, 0.0257812", \
-            "0.0650391, 0.0382813, 0.0214844" \
+            "-0.0257812, -0.0517578, -0.103516", \
+            "-0.00703125, -0.0330078, -0.101562", \
+            "0.0294922, 0.000585938, -0.0664062" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0421875, 0.0642578, 0.125391", \
-            "0.0617188, 0.0806641, 0.139063", \
-            "0.111719, 0.119922, 0.175977" \
+            "0.0140625, -0.00898438, -0.04375", \
+            "0.0328125, 0.00957031, -0.0285156", \
+            "0.0808594, 0.0546875, 0.0115234" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0125, 0.0275391, 0.0289062", \
-            "0.00820312, 0.0242187, 0.0189453", \
-            "0.0417969, 0.0783203, 0.0361328" \
+            "0.0460938, 0.0681641, 0.115234", \
+            "0.0390625, 0.0609375, 0.108203", \
+            "0.059375, 0.0730469, 0.119531" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0273438, -0.0486328, -0.0365234", \
-            "-0.0445313, -0.0611328, -0.0521484", \
-            "-0.0771484, -0.0884766, -0.0923828" \
+            "0, 0.0201172, 0.0552734", \
+            "-0.0166016, 0.00507812, 0.0369141", \
+            "-0.0486328, -0.0269531, 0.00800781" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00183716, 0.0016974, 0.00171695, 0.00220169, 0.00396765" \
+            "0.00180532, 0.00169351, 0.00173287, 0.00222106, 0.00397933" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00770221, 0.00754085, 0.00745182, 0.00780301, 0.009309" \
+            "0.0078785, 0.0077968, 0.00776746, 0.008173, 0.00968739" \
           );
         }
       }

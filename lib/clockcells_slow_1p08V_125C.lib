@@ -63,40 +63,40 @@ library (clockcells_slow_1p08V_125C) {
     index_1 ("0.01, 0.08, 0.5");
   }
   cell (tspcdff_1) {
-    area : 21.7728;
+    area : 30.8448;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 768519;
+    cell_leakage_power : 769191;
     leakage_power () {
-      value : 7577.42;
+      value : 8445.2;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 7783.27;
+      value : 8651.03;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
-      value : 3.05768e+06;
+      value : 3.05811e+06;
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 1038.61;
+      value : 1555.29;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 7577.43;
+      value : 8445.18;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 7783.27;
+      value : 8651.03;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
-      value : 1038.61;
+      value : 1555.29;
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 3.05768e+06;
+      value : 3.05811e+06;
       when : "CLK&D&!IQ";
     }
     pin (Q) {
@@ -111,44 +111,44 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0750367, 0.0862367, 0.119347, 0.206557, 0.507337", \
-            "0.0840533, 0.0952333, 0.128373, 0.215703, 0.516583", \
-            "0.1055, 0.11658, 0.14957, 0.2371, 0.53821", \
-            "0.14779, 0.16019, 0.19291, 0.28233, 0.58177", \
-            "0.20645, 0.2221, 0.25587, 0.34739, 0.64872" \
+            "0.159787, 0.170977, 0.204147, 0.291617, 0.592497", \
+            "0.168943, 0.180143, 0.213333, 0.300823, 0.601853", \
+            "0.19135, 0.203, 0.23731, 0.32489, 0.62599", \
+            "0.23552, 0.24667, 0.2797, 0.36636, 0.66784", \
+            "0.30154, 0.31501, 0.34515, 0.43292, 0.73331" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02554, 0.03699, 0.07813, 0.19924, 0.6264", \
-            "0.0257, 0.03715, 0.07825, 0.19931, 0.62646", \
-            "0.02598, 0.03742, 0.0784, 0.1994, 0.62653", \
-            "0.02965, 0.04025, 0.07965, 0.19953, 0.62657", \
-            "0.04324, 0.05149, 0.08605, 0.20241, 0.62715" \
+            "0.02627, 0.03769, 0.07856, 0.19947, 0.62658", \
+            "0.02628, 0.0377, 0.07857, 0.19947, 0.62658", \
+            "0.02632, 0.03768, 0.07858, 0.19948, 0.62659", \
+            "0.02634, 0.03772, 0.07861, 0.19949, 0.6266", \
+            "0.02645, 0.0378, 0.07865, 0.19951, 0.6266" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.135367, 0.146117, 0.176047, 0.250687, 0.508767", \
-            "0.147037, 0.157727, 0.187697, 0.262777, 0.520667", \
-            "0.168887, 0.179607, 0.209607, 0.285227, 0.543167", \
-            "0.203187, 0.213987, 0.244237, 0.319967, 0.577667", \
-            "0.241057, 0.251797, 0.281737, 0.357367, 0.615467" \
+            "0.220327, 0.231027, 0.261017, 0.336917, 0.595867", \
+            "0.229067, 0.239767, 0.269797, 0.345847, 0.603867", \
+            "0.251727, 0.262457, 0.292637, 0.368847, 0.626267", \
+            "0.296557, 0.307237, 0.337237, 0.412937, 0.670967", \
+            "0.367577, 0.378237, 0.408157, 0.483867, 0.741967" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02584, 0.03507, 0.06753, 0.16405, 0.5081", \
-            "0.02595, 0.03517, 0.06758, 0.16408, 0.5081", \
-            "0.02614, 0.03534, 0.06768, 0.1641, 0.5081", \
-            "0.02658, 0.03564, 0.06784, 0.16415, 0.5081", \
-            "0.02659, 0.03567, 0.06784, 0.1642, 0.5085" \
+            "0.02605, 0.03524, 0.06765, 0.16414, 0.5082", \
+            "0.02607, 0.03524, 0.06766, 0.16415, 0.5082", \
+            "0.02608, 0.03526, 0.06768, 0.16415, 0.5082", \
+            "0.02609, 0.0353, 0.06768, 0.16416, 0.5082", \
+            "0.02619, 0.03537, 0.06771, 0.1641, 0.5082" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00317251, 0.00329177, 0.00348517, 0.00359287, 0.00368378", \
-            "0.00310754, 0.00321631, 0.00339586, 0.0035149, 0.00356538", \
-            "0.00300063, 0.00309096, 0.00324761, 0.00338088, 0.00345975", \
-            "0.00286574, 0.0029484, 0.00306172, 0.00326752, 0.00332946", \
-            "0.00283964, 0.00289001, 0.00295558, 0.00316107, 0.0033215" \
+            "0.01475, 0.0148507, 0.0150332, 0.0151581, 0.0152518", \
+            "0.0146323, 0.01473, 0.0149082, 0.015035, 0.0151027", \
+            "0.0143955, 0.01452, 0.014762, 0.0149031, 0.0149804", \
+            "0.0143113, 0.0143927, 0.014544, 0.014637, 0.0147738", \
+            "0.0142932, 0.0144838, 0.0145276, 0.0146795, 0.014732" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00658892, 0.00669851, 0.00688779, 0.00706904, 0.00721484", \
-            "0.00638717, 0.00648775, 0.00666701, 0.00682798, 0.00698494", \
-            "0.00604869, 0.006146, 0.00631742, 0.00646975, 0.00662824", \
-            "0.00583464, 0.00592828, 0.00610074, 0.00625045, 0.00636795", \
-            "0.00594259, 0.00603562, 0.00620628, 0.00635833, 0.00648145" \
+            "0.0175268, 0.0176269, 0.017806, 0.0179847, 0.018196", \
+            "0.0174087, 0.0175071, 0.017683, 0.0178525, 0.0179633", \
+            "0.0172302, 0.0173308, 0.0175072, 0.0176661, 0.0177471", \
+            "0.0170444, 0.0171471, 0.0173326, 0.01749, 0.0175901", \
+            "0.0170757, 0.0171677, 0.0173349, 0.0175033, 0.0176522" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00615568;
-      rise_capacitance : 0.00614261;
-      fall_capacitance : 0.00615568;
+      capacitance : 0.00330601;
+      rise_capacitance : 0.00330318;
+      fall_capacitance : 0.00330601;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0789063, 0.119678, 0.259332" \
+            "0.0695313, 0.10993, 0.27837" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.1, 0.143164, 0.319851" \
+            "0.160937, 0.154297, 0.338316" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00305608, 0.00291371, 0.00260307, 0.00253329, 0.0028891" \
+            "0.0146037, 0.0144797, 0.0141331, 0.0142459, 0.0145072" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00813532, 0.00791838, 0.00773983, 0.00767515, 0.00795824" \
+            "0.0152665, 0.0150964, 0.0149143, 0.0148135, 0.0149286" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0021705;
-      rise_capacitance : 0.00215902;
-      fall_capacitance : 0.0021705;
+      capacitance : 0.00220794;
+      rise_capacitance : 0.00219709;
+      fall_capacitance : 0.00220794;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0484375, 0.0589844, -0.0113281", \
-            "0.0773438, 0.0886719, 0.00878906", \
-            "0.157227, 0.132617, 0.0662109" \
+            "-0.0203125, -0.0591797, -0.210742", \
+            "0.00957031, -0.0355469, -0.175195", \
+            "0.0693359, 0.0355469, -0.0912109" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.101562, 0.122656, 0.254688", \
-            "0.128125, 0.150195, 0.278516", \
-            "0.247656, 0.260352, 0.365625" \
+            "0.04375, 0.0103516, -0.0865234", \
+            "0.0712891, 0.0369141, -0.0597656", \
+            "0.187695, 0.150195, 0.0433594" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0289063, 0.0607422, 0.124609", \
-            "0.00878906, 0.040625, 0.101367", \
-            "0.00136719, 0.0357422, 0.102734" \
+            "0.113281, 0.142969, 0.254687", \
+            "0.090625, 0.120703, 0.231641", \
+            "0.0683594, 0.0951172, 0.199805" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0664062, -0.0947266, -0.197852", \
-            "-0.0931641, -0.121094, -0.219336", \
-            "-0.185547, -0.207422, -0.287109" \
+            "-0.00859375, 0.0203125, 0.116406", \
+            "-0.0355469, -0.00566406, 0.0894531", \
+            "-0.127539, -0.0970703, 0.003125" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00145213, 0.00137861, 0.00129981, 0.00126147, 0.00137402" \
+            "0.00143002, 0.00136639, 0.00130446, 0.0012784, 0.0013958" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0050784, 0.00498484, 0.00488392, 0.00480832, 0.00479696" \
+            "0.00514619, 0.00511078, 0.00506143, 0.00502536, 0.00503033" \
           );
         }
       }

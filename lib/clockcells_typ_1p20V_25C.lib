@@ -63,40 +63,40 @@ library (clockcells_typ_1p20V_25C) {
     index_1 ("0.01, 0.08, 0.5");
   }
   cell (tspcdff_1) {
-    area : 21.7728;
+    area : 30.8448;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 3.48925e+06;
+    cell_leakage_power : 3.48941e+06;
     leakage_power () {
-      value : 497465;
+      value : 497638;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 497462;
+      value : 497606;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
-      value : 1.29618e+07;
+      value : 1.2962e+07;
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 250.002;
+      value : 370.485;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497462;
+      value : 497627;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497455;
+      value : 497613;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
-      value : 250.002;
+      value : 370.484;
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.29618e+07;
+      value : 1.2962e+07;
       when : "CLK&D&!IQ";
     }
     pin (Q) {
@@ -111,44 +111,44 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0474167, 0.0545567, 0.0756767, 0.131227, 0.322507", \
-            "0.0559333, 0.0630533, 0.0841533, 0.139793, 0.331173", \
-            "0.07579, 0.08279, 0.10365, 0.15939, 0.35096", \
-            "0.10461, 0.11197, 0.13351, 0.19215, 0.38095", \
-            "0.13531, 0.14359, 0.16649, 0.22705, 0.41959" \
+            "0.100847, 0.107997, 0.129157, 0.184837, 0.376117", \
+            "0.110503, 0.117663, 0.138853, 0.194613, 0.386103", \
+            "0.12896, 0.13624, 0.15789, 0.2136, 0.40506", \
+            "0.15972, 0.16633, 0.18779, 0.24268, 0.4347", \
+            "0.20563, 0.21254, 0.23326, 0.28884, 0.48041" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01616, 0.02349, 0.04995, 0.12787, 0.40276", \
-            "0.0163, 0.02364, 0.05005, 0.12792, 0.40279", \
-            "0.01695, 0.0241, 0.05021, 0.12797, 0.40283", \
-            "0.02205, 0.02826, 0.05253, 0.12876, 0.40283", \
-            "0.0343, 0.04033, 0.05995, 0.1309, 0.4041" \
+            "0.01663, 0.02394, 0.05022, 0.12802, 0.40286", \
+            "0.01662, 0.02395, 0.05025, 0.12801, 0.40286", \
+            "0.01666, 0.02397, 0.05026, 0.12802, 0.40287", \
+            "0.01669, 0.02398, 0.05026, 0.12801, 0.40287", \
+            "0.01688, 0.02418, 0.05031, 0.12804, 0.40288" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0859867, 0.0926167, 0.110937, 0.156467, 0.310767", \
-            "0.0959367, 0.102577, 0.120877, 0.166357, 0.320667", \
-            "0.112397, 0.119057, 0.137377, 0.182857, 0.337267", \
-            "0.130497, 0.137197, 0.155587, 0.201157, 0.355067", \
-            "0.148007, 0.154677, 0.172977, 0.218467, 0.372567" \
+            "0.138977, 0.145617, 0.163917, 0.209387, 0.363267", \
+            "0.147217, 0.153857, 0.172147, 0.217687, 0.372067", \
+            "0.167537, 0.174177, 0.192467, 0.237987, 0.392067", \
+            "0.199407, 0.206037, 0.224347, 0.269897, 0.423967", \
+            "0.245957, 0.252597, 0.270797, 0.316367, 0.470467" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01611, 0.02176, 0.04124, 0.09916, 0.3065", \
-            "0.01621, 0.02183, 0.0413, 0.09918, 0.3065", \
-            "0.01639, 0.02194, 0.04137, 0.09921, 0.3065", \
-            "0.01645, 0.02201, 0.04141, 0.09942, 0.3065", \
-            "0.01652, 0.02206, 0.0414, 0.0992, 0.3066" \
+            "0.01627, 0.02184, 0.04132, 0.09921, 0.3064", \
+            "0.0163, 0.02185, 0.04133, 0.09921, 0.3064", \
+            "0.01625, 0.02187, 0.04132, 0.09921, 0.3065", \
+            "0.01626, 0.02187, 0.04132, 0.09921, 0.3065", \
+            "0.01639, 0.02191, 0.04137, 0.0992, 0.3064" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00382656, 0.00397667, 0.00422891, 0.00438243, 0.00450672", \
-            "0.00371576, 0.00384237, 0.00406578, 0.00424976, 0.00433977", \
-            "0.0035616, 0.00365034, 0.00383676, 0.00405107, 0.00418838", \
-            "0.003469, 0.00350447, 0.00363872, 0.00395344, 0.00401195", \
-            "0.00367777, 0.00360737, 0.00362866, 0.00389422, 0.00413686" \
+            "0.0184539, 0.0185776, 0.01881, 0.0189986, 0.0191314", \
+            "0.0182831, 0.0184031, 0.0186418, 0.0188589, 0.0189741", \
+            "0.0179176, 0.0180714, 0.0183929, 0.0185811, 0.0186777", \
+            "0.0178303, 0.0179032, 0.0181514, 0.0182472, 0.0184016", \
+            "0.0189024, 0.0189851, 0.0189519, 0.0191983, 0.0193458" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.00796223, 0.00809995, 0.00833945, 0.00857158, 0.00873806", \
-            "0.00762548, 0.00774752, 0.00796966, 0.00817254, 0.00836127", \
-            "0.00718445, 0.00730097, 0.00751726, 0.00770813, 0.00789913", \
-            "0.00717018, 0.00728806, 0.00751018, 0.00769043, 0.00780669", \
-            "0.0080217, 0.00813356, 0.00834337, 0.00854122, 0.00868403" \
+            "0.0218525, 0.0219796, 0.0222017, 0.0224056, 0.0225205", \
+            "0.0215069, 0.021628, 0.0218486, 0.0220533, 0.0223519", \
+            "0.0213435, 0.0214671, 0.0216839, 0.0218678, 0.0219821", \
+            "0.0211879, 0.0212794, 0.0214792, 0.0216869, 0.0219764", \
+            "0.0217918, 0.0219221, 0.0222588, 0.0224464, 0.0226629" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00639957;
-      rise_capacitance : 0.00637655;
-      fall_capacitance : 0.00639957;
+      capacitance : 0.00341699;
+      rise_capacitance : 0.00341521;
+      fall_capacitance : 0.00341699;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0492187, 0.0907845, 0.154081" \
+            "0.04375, 0.0835266, 0.196433" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0632812, 0.10524, 0.222523" \
+            "0.096875, 0.110358, 0.245211" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00379818, 0.00343286, 0.0030339, 0.00330521, 0.00464116" \
+            "0.0183312, 0.01795, 0.0180898, 0.0179824, 0.0201321" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0100881, 0.00982174, 0.00967321, 0.00988195, 0.0110118" \
+            "0.0190206, 0.0187792, 0.0186189, 0.018628, 0.0195337" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00229387;
-      rise_capacitance : 0.00224004;
-      fall_capacitance : 0.00229387;
+      capacitance : 0.00233459;
+      rise_capacitance : 0.00227768;
+      fall_capacitance : 0.00233459;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0289063, 0.0267578, 0.000195313", \
-            "0.0417969, 0.0488281, 0.0154297", \
-            "0.105078, 0.0810547, 0.0398438" \
+            "-0.0164062, -0.0707031, -0.156641", \
+            "-0.00878906, -0.0417969, -0.131055", \
+            "0.05, 0.0121094, -0.0736328" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0648438, 0.0876953, 0.183789", \
-            "0.0888672, 0.111523, 0.203125", \
-            "0.170508, 0.179688, 0.25957" \
+            "0.025, -0.00292969, -0.0669922", \
+            "0.0478516, 0.0203125, -0.0445313", \
+            "0.125781, 0.0960938, 0.0230469" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0179687, 0.0433594, 0.0714844", \
-            "0.00605469, 0.0310547, 0.0542969", \
-            "0.0144531, 0.0486328, 0.0699219" \
+            "0.0703125, 0.0978516, 0.173437", \
+            "0.0556641, 0.0828125, 0.158398", \
+            "0.0517578, 0.0746094, 0.147266" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0429688, -0.0693359, -0.125586", \
-            "-0.0660156, -0.0900391, -0.142969", \
-            "-0.123047, -0.140039, -0.187695" \
+            "-0.0046875, 0.0205078, 0.0796875", \
+            "-0.0277344, -0.00078125, 0.0589844", \
+            "-0.0841797, -0.059375, 0.00761719" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00164917, 0.00153712, 0.00145181, 0.00150395, 0.00194415" \
+            "0.00162165, 0.00152788, 0.0014632, 0.00152492, 0.00196504" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00629589, 0.00616321, 0.00604356, 0.00601301, 0.00629878" \
+            "0.00641062, 0.0063519, 0.00629216, 0.00629367, 0.00660885" \
           );
         }
       }

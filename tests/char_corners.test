@@ -123,9 +123,10 @@ test netlist-4 {a pin of the table that the netlist lacks} -body {
     failure {cells::check_ports $row {CLK DATA Q VDD VSS} tspcdff_1}
 } -result {1 {tspcdff_1: the netlist has no port D}}
 
+# 17 sites of 0.48 um by 3.78 um
 test lef-1 {area is the SIZE width times height} -body {
     format %.4f [cells::lef_area lef/tspcdff_1.lef tspcdff_1]
-} -result 21.7728
+} -result 30.8448
 
 test lef-2 {a LEF without the cell} -body {
     failure {cells::lef_area lef/tspcdff_1.lef tspckdff_1}

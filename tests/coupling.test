@@ -123,6 +123,39 @@ test coupling-zero-1 {C present with no capacitor to CLK reads 0} -body {
 } -result ok
 
 # ============================================================================
+# Several clock nets
+# ============================================================================
+
+test coupling-clocks-1 {CLK, CLKN and CLKI summed into each node, clock to clock left out} -body {
+    lassign [run_bench [file join $cases clocks.spice] tspcdff_1 clk clkn clki] status figures
+    list $status [check $figures {clk_a_ff 0.18 clk_b_ff 0.13 clk_c_ff 0.04 clk_coupling_ff 0.18}]
+} -result {0 ok}
+
+test coupling-clocks-2 {with no clock named, CLK alone is read} -body {
+    lassign [run_bench [file join $cases clocks.spice] tspcdff_1] status figures
+    list $status [check $figures {clk_a_ff 0.01 clk_b_ff 0 clk_c_ff 0 clk_coupling_ff 0.01}]
+} -result {0 ok}
+
+test coupling-clocks-3 {clock names in any case} -body {
+    lassign [run_bench [file join $cases clocks.spice] tspcdff_1 CLK CLKN CLKI] status figures
+    list $status [check $figures {clk_a_ff 0.18 clk_b_ff 0.13 clk_c_ff 0.04 clk_coupling_ff 0.18}]
+} -result {0 ok}
+
+test coupling-clocks-limit {two clock nets each under 0.2 fF to B, together 0.201 fF, read past the limit} -body {
+    lassign [run_bench [file join $cases clocks_over.spice] tspcdff_1 clk clkn clki] status figures
+    list $status [check $figures {clk_b_ff 0.201 clk_coupling_ff 0.201}] \
+        [expr {[dict get $figures clk_coupling_ff] > 0.2}]
+} -result {0 ok 1}
+
+test coupling-clocks-fail-1 {a named clock net absent from the subcircuit} -body {
+    refusal [file join $cases limit_under.spice] tspcdff_1 clk clki
+} -result {1 0 {coupling.tcl: node CLKI is not in subcircuit tspcdff_1}}
+
+test coupling-clocks-fail-2 {a node named as a clock net} -body {
+    refusal [file join $cases clocks.spice] tspcdff_1 clk a
+} -result {1 0 {coupling.tcl: usage: tclsh benches/coupling.tcl ?CELL ?CLOCK ...??, and a is a node, not a clock}}
+
+# ============================================================================
 # Refusals
 # ============================================================================
 

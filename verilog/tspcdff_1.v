@@ -21,11 +21,11 @@ module tspcdff_1 (CLK, D, Q);
     buf (Q, stored);
 
     specify
-        (posedge CLK => (Q : D)) = (0.0474167, 0.0859867);
-        $setuphold (posedge CLK, posedge D, 0.0289063, 0.0179687);
-        $setuphold (posedge CLK, negedge D, 0.0648438, -0.0429688);
-        $width (posedge CLK, 0.0492187);
-        $width (negedge CLK, 0.0632812);
+        (posedge CLK => (Q : D)) = (0.100847, 0.138977);
+        $setuphold (posedge CLK, posedge D, -0.0164062, 0.0703125);
+        $setuphold (posedge CLK, negedge D, 0.025, -0.0046875);
+        $width (posedge CLK, 0.04375);
+        $width (negedge CLK, 0.096875);
     endspecify
 endmodule
 `endcelldefine

@@ -5,6 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 * MN2 and MN3 (1.68 um each) are drawn as two series stacks of 0.84 um in
 * parallel, MN2A with MN3A and MN2B with MN3B, because the two fingers of
 * each stack share no middle node in the layout.
+* CLK is buffered by two inverters (CLKN, CLKI), so the stages switch on a
+* sharp edge whatever the slew at the pin.
 }
 G {}
 K {}
@@ -80,6 +82,24 @@ N 220 250 260 250 {}
 N 140 300 180 300 {}
 N 220 300 250 300 {}
 N 220 330 220 350 {}
+N 820 -170 820 -100 {}
+N 820 -100 820 -30 {}
+N 820 -100 900 -100 {}
+N 740 -200 780 -200 {}
+N 740 0 780 0 {}
+N 820 -200 850 -200 {}
+N 820 0 850 0 {}
+N 820 -230 820 -260 {}
+N 820 30 820 60 {}
+N 1020 -170 1020 -100 {}
+N 1020 -100 1020 -30 {}
+N 1020 -100 1100 -100 {}
+N 940 -200 980 -200 {}
+N 940 0 980 0 {}
+N 1020 -200 1050 -200 {}
+N 1020 0 1050 0 {}
+N 1020 -230 1020 -260 {}
+N 1020 30 1020 60 {}
 C {iopin.sym} -200 -280 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -200 80 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} -200 -360 0 0 {name=p_clk lab=CLK}
@@ -111,7 +131,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -60 -200 0 0 {name=p3 sig_type=std_logic lab=D}
-C {lab_pin.sym} -60 -100 0 0 {name=p4 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} -60 -100 0 0 {name=p4 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} -60 0 0 0 {name=p5 sig_type=std_logic lab=D}
 C {lab_pin.sym} 50 -200 0 1 {name=p6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 50 -100 0 1 {name=p7 sig_type=std_logic lab=VDD}
@@ -142,9 +162,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 140 -200 0 0 {name=p11 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 140 -200 0 0 {name=p11 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} 140 -100 0 0 {name=p12 sig_type=std_logic lab=A}
-C {lab_pin.sym} 140 0 0 0 {name=p13 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 140 0 0 0 {name=p13 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} 250 -200 0 1 {name=p14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 250 -100 0 1 {name=p15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 250 0 0 1 {name=p16 sig_type=std_logic lab=VSS}
@@ -175,7 +195,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 340 -200 0 0 {name=p19 sig_type=std_logic lab=B}
-C {lab_pin.sym} 340 -100 0 0 {name=p20 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 340 -100 0 0 {name=p20 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} 340 0 0 0 {name=p21 sig_type=std_logic lab=B}
 C {lab_pin.sym} 450 -200 0 1 {name=p22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 450 -100 0 1 {name=p23 sig_type=std_logic lab=VSS}
@@ -223,6 +243,52 @@ C {lab_pin.sym} 220 150 0 1 {name=p31 sig_type=std_logic lab=B}
 C {lab_pin.sym} 140 200 0 0 {name=p32 sig_type=std_logic lab=A}
 C {lab_pin.sym} 250 200 0 1 {name=p33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 250 0 1 {name=p34 sig_type=std_logic lab=n2b}
-C {lab_pin.sym} 140 300 0 0 {name=p35 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 140 300 0 0 {name=p35 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} 250 300 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 350 0 1 {name=p37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MP6
+l=0.13u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN7
+l=0.13u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 -200 0 0 {name=p38 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 740 0 0 0 {name=p39 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 850 -200 0 1 {name=p40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 850 0 0 1 {name=p41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -260 0 1 {name=p42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 60 0 1 {name=p43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 -100 0 1 {name=p44 sig_type=std_logic lab=CLKN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MP7
+l=0.13u
+w=1.68u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN8
+l=0.13u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -200 0 0 {name=p45 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 940 0 0 0 {name=p46 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 1050 -200 0 1 {name=p47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1050 0 0 1 {name=p48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -260 0 1 {name=p49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 60 0 1 {name=p50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 -100 0 1 {name=p51 sig_type=std_logic lab=CLKI}
