@@ -322,10 +322,7 @@ foreach {x rows} [list \
 # ----------------------------------------------------------------------------
 
 rowcell::strap [cx 0] $row(vss_rail_y) [expr {[cut_top $n_cut1] + $rule(m1_endcap)}]
-foreach x [list [cx 4] [cx 8]] {
-    rowcell::strap $x $row(vss_rail_y) [expr {[cut_top $n_cut2] + $rule(m1_endcap)}]
-}
-foreach x [list $k0_source $k1_source] {
+foreach x [list $k0_source $k1_source [cx 4] [cx 8]] {
     rowcell::strap $x $row(vss_rail_y) [expr {[cut_top $n_cut2] + $rule(m1_endcap)}]
 }
 foreach x [list $k0_source $k1_source] {
