@@ -8,12 +8,14 @@ The cells built so far are listed below. The rest of the library (the converters
 
 | Cell | Function | Pins | Width (um) | Area (um2) |
 |---|---|---|---|---|
-| tspcdff_1 | conventional TSPC D flip-flop, rising edge | CLK D Q | 5.76 | 21.77 |
+| tspcdff_1 | conventional TSPC D flip-flop with a clock buffer, rising edge | CLK D Q | 8.16 | 30.84 |
 | tspckdff_1 | TSPC D flip-flop with gated-inverter keepers, rising edge | CLK D Q | 12.00 | 45.36 |
+
+tspcdff_1 buffers its clock with two inverters (inner nets CLKN and CLKI), and every clocked device of its three stages switches on CLKI. The stages therefore see a sharp edge at any slew at the CLK pin up to the 0.5 ns max_transition of its Liberty, and two tspcdff_1 in a shift register on one clock net capture correctly with 400 ps and 500 ps clock slews at every corner at -40 C and 125 C (project row shift_slow_clock). The buffer's delay from CLK to CLKI grows with the slew at CLK, from 34 ps at 20 ps to 97 ps at 500 ps at the fast corner, so a flip-flop whose clock edge is slower than its neighbour's takes its clock later. Such a pair relies on the hold constraint of the Liberty files, which grows with the clock slew. At ss, 1.08 V, -40 C, which no Liberty file covers, a pair with 20 ps and 500 ps clock slews needs about 40 ps more hold than the slow Liberty gives. These two figures are from transients of the extracted cell of commit 63d3ea4 outside the signoff run. The extracted coupling from CLK, CLKN and CLKI together is 0.192 fF to A, 0.183 fF to B and 0.056 fF to C against 0.2 fF. The coupling figures, the shift row and the longest_low figures below are from the signoff run in the `.ci/run` of commit 63d3ea4.
 
 tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
 
-The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. In the signoff run of step 3 it was 14.1 us at the typical corner, 9.9 us at the slow corner and 4.2 us at the fast corner, so the specified 100 ns keeps a wide margin.
+The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. It was 23.8 us at the typical corner, 15.1 us at the slow corner and 7.9 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
 tspckdff_1 keeps every floating node with a gated inverter (GI1 on A, GI2 on B, GI3 on C through an inner inverter C_N), so it holds its state through clock stops of 1 ms in either phase. Its stage-2 stacks have the CLK-gated devices at B and its stage-3 stacks the B-gated devices at C, which keeps the keepers' races and the glitch of a capture of 0 after 0 small (design review, findings 25 and 26). Its clock reaches every CLK gate on one poly line along the channel, so no Metal1 of CLK runs beside A, B or C, and the extracted coupling from CLK is 0.192 fF to A, 0.190 fF to B and 0.135 fF to C against 0.2 fF (signoff's coupling_k run in the `.ci/run` of commit 3787f1b). It occupies 86% of the area of sg13g2_dfrbp_1, above the goal of 80%, because the coupling rule takes two more sites than the first layout (design review, finding 43). Its CLK pin sits at the start of the clock line on the Metal2 columns at 0.48 and 0.96 um, and D's Metal1 covers 1.44 and 1.92 um, of which only 1.92 is free of the cell's Metal2 (design review, findings 50 and 51). It has no Liberty or Verilog yet, so it cannot be used in synthesis or timing.
 
@@ -83,32 +85,32 @@ A setup, hold or pulse-width boundary is the last time at which Q is correct and
 
 Leakage is the static power of each input and stored state, found by an operating point with the inputs held. In tspcdff_1 a floating node settles near mid-rail in such a state, so the figure is the current that the cell draws once its clock has stopped for long enough, up to about 13 uA at the typical corner. A running clock keeps every node near a rail, so the clocked static current is lower. It is not given in the Liberty files.
 
-The figures of tspcdff_1 are given below, read from the committed Liberty files written by `make lib`. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
+The figures of tspcdff_1 are given below, read from the committed Liberty files that `make lib` wrote for commit 63d3ea4. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| CLK to Q, rise (ps) | 47.4 | 75.0 | 33.0 |
-| CLK to Q, fall (ps) | 86.0 | 135.4 | 57.4 |
-| setup, D rising / falling (ps) | 28.9 / 64.8 | 48.4 / 101.6 | 13.3 / 42.2 |
-| hold, D rising / falling (ps) | 18.0 / -43.0 | 28.9 / -66.4 | 12.5 / -27.3 |
-| least CLK high / low pulse (ps) | 49.2 / 63.3 | 78.9 / 100.0 | 32.8 / 39.8 |
-| CLK / D capacitance (fF) | 6.40 / 2.29 | 6.16 / 2.17 | 6.67 / 2.42 |
+| CLK to Q, rise (ps) | 100.8 | 159.8 | 67.8 |
+| CLK to Q, fall (ps) | 139.0 | 220.3 | 91.2 |
+| setup, D rising / falling (ps) | -16.4 / 25.0 | -20.3 / 43.8 | -25.8 / 14.1 |
+| hold, D rising / falling (ps) | 70.3 / -4.7 | 113.3 / -8.6 | 46.1 / 0.0 |
+| least CLK high / low pulse (ps) | 43.8 / 96.9 | 69.5 / 160.9 | 29.7 / 60.9 |
+| CLK / D capacitance (fF) | 3.42 / 2.33 | 3.31 / 2.21 | 3.54 / 2.44 |
 | mean leakage, stopped clock (uW) | 3.49 | 0.77 | 10.6 |
 
-The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18.6 ps and 1 fF in its typical Liberty file, and occupies 52.62 um2 against 21.77 um2.
+The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18.6 ps and 1 fF in its typical Liberty file, and occupies 52.62 um2 against 30.84 um2.
 
 ## 6 Build times
 
-The stage minutes of the `.ci/run` of commit 3787f1b on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
+The stage minutes of the `.ci/run` of commit 63d3ea4 on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
 
 | Stage | Minutes |
 |---|---|
 | package check | 0.00 |
-| cells (CDL, layout, LEF) | 0.02 |
+| cells (CDL, layout, LEF) | 0.01 |
 | extract | 0.02 |
-| lib (three corners, 468 to 518 ngspice runs each) | 4.37 |
-| signoff run, three faults included | 7.95 |
+| lib (three corners, 458 to 528 ngspice runs each) | 3.93 |
+| signoff run, three faults included | 7.90 |
 | pin rule | 0.00 |
-| KLayout LVS | 0.16 |
-| own tests | 2.17 |
-| total | 14.72 |
+| KLayout LVS | 0.08 |
+| own tests | 1.79 |
+| total | 13.73 |
