@@ -154,6 +154,29 @@ proc ideal_cell {name q_pwl {inner {}}} {
     return $text
 }
 
+# Stand-in for sg13g2_inv_1 that draws no input current
+proc ideal_inverter {vdd} {
+    return ".subckt ideal_inverter Y A VDD VSS\nrin A VSS 1e12\nby Y VSS v='$vdd - v(A)'\n.ends\n"
+}
+
+# The clock after its rising edge at time edge (crossing index of that edge):
+# top, quarter, half, three quarters and where the next ramp starts, the 50%
+# crossing, and the 20% to 80% times of the edge's ramps
+proc clock_reads {vdd edge period slew index} {
+    set ramp [expr {$slew / 0.6}]
+    set low  [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    list \
+        ".meas tran clock_top  find v(clk) at=[expr {$edge + $ramp / 2}]" \
+        ".meas tran clock_high find v(clk) at=[expr {$edge + $period / 4}]" \
+        ".meas tran clock_half find v(clk) at=[expr {$edge + $period / 2}]" \
+        ".meas tran clock_low  find v(clk) at=[expr {$edge + 3 * $period / 4}]" \
+        ".meas tran clock_end  find v(clk) at=[expr {$edge + $period - $ramp / 2}]" \
+        ".meas tran clock_mid  when v(clk)=[expr {$vdd / 2}] rise=$index" \
+        ".meas tran clock_rise trig v(clk) val=$low rise=$index targ v(clk) val=$high rise=$index" \
+        ".meas tran clock_fall trig v(clk) val=$high fall=$index targ v(clk) val=$low fall=$index"
+}
+
 # A planted bug is applied to a copy of the benches, never to the project's.
 proc patched_copy {copy patch} {
     file delete -force $copy

@@ -56,7 +56,7 @@ proc divider_figures {name levels args} {
         set text [add_before_end $text [dict get $options added]]
     }
     set header ".param vdd = $vdd\n[ideal_cell ideal_divider [divider_q $levels]]"
-    append header ".subckt ideal_inverter Y A VDD VSS\nrin A VSS 1e12\nby Y VSS v='$vdd - v(A)'\n.ends\n"
+    append header [ideal_inverter $vdd]
     return [run_deck $rundir $name [add_header $text $header]]
 }
 
@@ -148,25 +148,14 @@ test divider-read-1 {each reading is taken before the next edge} -body {
 # Triangle clock
 # ============================================================================
 
-# The clock after edge 6 (1 ns + 6 periods) at its top, halfway down and
-# where the next ramp starts, and the 20% to 80% times of that edge's ramps
-proc clock_reads {slew} {
-    global period
-    set ramp [expr {$slew / 0.6}]
-    set edge [expr {1e-9 + 6 * $period}]
-    list \
-        ".meas tran clock_top  find v(clk) at=[expr {$edge + $ramp / 2}]" \
-        ".meas tran clock_half find v(clk) at=[expr {$edge + $period / 2}]" \
-        ".meas tran clock_end  find v(clk) at=[expr {$edge + $period - $ramp / 2}]" \
-        ".meas tran clock_rise trig v(clk) val=0.24 rise=7 targ v(clk) val=0.96 rise=7" \
-        ".meas tran clock_fall trig v(clk) val=0.96 fall=7 targ v(clk) val=0.24 fall=7"
-}
-
 # The slew is in picoseconds.
+# The clock is read after edge 6 (1 ns + 6 periods).
 proc clock_run {name slew args} {
+    global vdd period
     set slew_seconds [expr {$slew * 1e-12}]
+    set reads [clock_reads $vdd [expr {1e-9 + 6 * $period}] $period $slew_seconds 7]
     set figures [divider_figures $name [toggling 17] params [list slew ${slew}p] \
-        added [clock_reads $slew_seconds] {*}$args]
+        added $reads {*}$args]
     list [near $figures clock_top 1.2 0.012] [near $figures clock_half 0.6 0.012] \
         [near $figures clock_end 0 0.012] [near $figures clock_rise $slew_seconds 0.5e-12] \
         [near $figures clock_fall $slew_seconds 0.5e-12] [toggles $figures]

@@ -61,11 +61,6 @@ proc ideal_buffer {} {
     return ".subckt ideal_buffer X A VDD VSS\nrin A VSS 1e12\nbx X VSS v='v(A)'\n.ends\n"
 }
 
-proc ideal_inverter {} {
-    global vdd
-    return ".subckt ideal_inverter Y A VDD VSS\nrin A VSS 1e12\nby Y VSS v='$vdd - v(A)'\n.ends\n"
-}
-
 set instance_rules {
     xfirst   tspcdff_1     ideal_first
     xsecond  tspcdff_1     ideal_second
@@ -105,7 +100,7 @@ proc shift_run {name args} {
         ideal_second   [ideal_cell ideal_second [shift_q [dict get $options second] \
                            [dict get $options second_early] $slew_seconds]] \
         ideal_buffer   [ideal_buffer] \
-        ideal_inverter [ideal_inverter]]
+        ideal_inverter [ideal_inverter $vdd]]
     foreach cell [dict get $options garble] {
         dict set cells $cell [regsub {pwl\((\S+) \S+ } [dict get $cells $cell] {pwl(\1 }]
     }
@@ -292,29 +287,13 @@ test shift-read-before-2 {Q2 changing just before the ramp starts at 500 ps read
 # Clock
 # ============================================================================
 
-# The clock around edge 6 (1 ns + 6 periods): top, middle of the high phase,
-# 50% of the fall, middle of the low phase and start of the next ramp, the
-# 50% crossing of the edge, and the 20% to 80% times of its ramps
-proc clock_reads {slew} {
-    global period
-    set ramp [expr {$slew / 0.6}]
-    set edge [expr {1e-9 + 6 * $period}]
-    list \
-        ".meas tran clock_top  find v(clk) at=[expr {$edge + $ramp / 2}]" \
-        ".meas tran clock_high find v(clk) at=[expr {$edge + $period / 4}]" \
-        ".meas tran clock_half find v(clk) at=[expr {$edge + $period / 2}]" \
-        ".meas tran clock_low  find v(clk) at=[expr {$edge + 3 * $period / 4}]" \
-        ".meas tran clock_end  find v(clk) at=[expr {$edge + $period - $ramp / 2}]" \
-        ".meas tran clock_mid  when v(clk)=0.6 rise=7" \
-        ".meas tran clock_rise trig v(clk) val=0.24 rise=7 targ v(clk) val=0.96 rise=7" \
-        ".meas tran clock_fall trig v(clk) val=0.96 fall=7 targ v(clk) val=0.24 fall=7"
-}
-
 # The slew is in picoseconds.
+# The clock is read after edge 6 (1 ns + 6 periods).
 proc clock_run {name slew} {
-    global period
+    global vdd period
     set slew_seconds [expr {$slew * 1e-12}]
-    set figures [shift_run $name slew $slew added [clock_reads $slew_seconds]]
+    set reads [clock_reads $vdd [expr {1e-9 + 6 * $period}] $period $slew_seconds 7]
+    set figures [shift_run $name slew $slew added $reads]
     list [near $figures clock_top 1.2 0.012] [near $figures clock_high 1.2 0.012] \
         [near $figures clock_half 0.6 0.012] [near $figures clock_low 0 0.012] \
         [near $figures clock_end 0 0.012] [near $figures clock_mid [expr {1e-9 + 6 * $period}] 1e-12] \
