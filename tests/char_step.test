@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------------
+# char_step.test    tspcdff_1 tables against other data histories and steps
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source tests/char_support.tcl
+foreach part {corners cells spice measure} {
+    source char/$part.tcl
+}
+
+set work build/tests/char_step
+
+# ============================================================================
+# Runs of the characteriser's own decks
+# ============================================================================
+
+# tspcdff_1 is extracted as signoff extracts every cell, into a folder of
+# its own, and each case gets the characteriser's context at one corner.
+proc cell_context {corner_name folder} {
+    global work env netlist
+    if {![info exists netlist]} {
+        file delete -force $work
+        exec signoff extract signoff/clockcells.toml tspcdff_1 \
+            --out $work/extract --to $work/netlists 2>@1
+        set netlist [file normalize $work/netlists/tspcdff_1.spice]
+    }
+    set corner [corners::find [corners::read signoff/clockcells.limits.toml] $corner_name]
+    set found [cells::read_netlist $netlist tspcdff_1]
+    set folder [file normalize $work/$folder]
+    spice::prepare $folder
+    return [dict create key $corner_name/tspcdff_1 cell tspcdff_1 corner $corner \
+        row [dict get [cells::read_table char/cells.table] tspcdff_1] \
+        ports [dict get $found ports] nodes [dict get $found nodes] \
+        vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        section mos_[dict get $corner process] \
+        models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        netlist $netlist folder $folder \
+        slews {10e-12 30e-12 80e-12 200e-12 500e-12} loads {1e-15 3e-15 10e-15 30e-15 100e-15} \
+        constraint_slews {10e-12 80e-12 500e-12} data_slew 10e-12]
+}
+
+proc run_tasks {args} {
+    set spice::jobs 2
+    set spice::stopping 0
+    set task::errors {}
+    foreach command $args {
+        task::spawn {*}$command
+    }
+    set errors [task::wait_all]
+    if {[llength $errors] > 0} {
+        error [join $errors \n]
+    }
+}
+
+# The table may lie below a figure by 5% of it or 2 ps, the re-simulation
+# tolerance of the statement of work.
+proc tolerance {figure} {
+    return [expr {max(0.05 * abs($figure), 2e-12)}]
+}
+
+# ============================================================================
+# Data history
+# ============================================================================
+
+# The hold deck of the characteriser is taken as it is, and D's earlier
+# change is moved to the middle of the clock-high phase before the tested
+# edge.
+rename measure::constraint_run measure::constraint_run_as_built
+proc measure::constraint_run {context kind value data_slew clock_slew offset relaxed} {
+    set result [constraint_run_as_built $context $kind $value $data_slew $clock_slew $offset $relaxed]
+    if {$kind ne "hold"} {
+        return $result
+    }
+    lassign $result text required t2 tstop
+    set timing [constraint_timing $data_slew $clock_slew]
+    set middle [expr {[dict get $timing t1] + [dict get $timing high] / 2.0}]
+    set ramp [dict get $timing data_ramp]
+    set edges [list [list $middle $ramp] [list [expr {$t2 + $offset}] $ramp]]
+    set source "v_d d 0 pwl([spice::pwl [dict get $context vdd] [expr {1 - $value}] $edges])"
+    if {[regsub -line {^v_d d 0 pwl\(.*\)$} $text $source text] != 1} {
+        error "no D source in the hold deck"
+    }
+    return [list $text $required $t2 $tstop]
+}
+
+proc hold_with_early_change {context value direction} {
+    set library lib/clockcells_[dict get $context corner name].lib
+    set table [expr {1e-9 * [timing_value $library tspcdff_1 D CLK hold_rising ${direction}_constraint]}]
+    set ::history_figure {}
+    proc search_task {context value table} {
+        set ::history_figure [measure::search "hold with an early change" $table 0 -1.0 \
+            [list measure::constraint_passes $context hold $value 0 0]]
+    }
+    run_tasks [list measure::relaxed_point $context 0 $value] [list search_task $context $value $table]
+    if {$::history_figure - $table > [tolerance $::history_figure]} {
+        return "hold of D $direction with D's earlier change in the clock-high phase:\
+            [measure::ps $::history_figure] ps against [measure::ps $table] ps in the table"
+    }
+    return ok
+}
+
+test char-history-1 {hold of D falling at 10 ps slews, typical corner: D's earlier change in the clock-high phase} -body {
+    hold_with_early_change [cell_context typ_1p20V_25C history] 1 fall
+} -result ok
+
+# ============================================================================
+# Time step
+# ============================================================================
+
+# A step four times finer may move a figure by 1% or 0.5 ps, whichever is
+# larger, and an energy by 1%.
+proc delay_figures {corner i j folder} {
+    run_tasks [list measure::delay_point [cell_context $corner $folder] $i $j]
+    set result {}
+    foreach kind {delay slew energy} {
+        foreach direction {rise fall} {
+            dict set result $kind,$direction $measure::figures($corner/tspcdff_1,$kind,$direction,$i,$j)
+        }
+    }
+    return $result
+}
+
+# Every step bound of a deck is divided by four: the spacing of the time
+# points that it forces near measured edges, and the steps of its .tran line.
+rename spice::run spice::run_as_built
+proc spice::run {folder name text required} {
+    if {$::finer && [regexp -line {^\.tran\s+(\S+)\s+(\S+)$} $text line step stop]} {
+        set text [string map [list $line ".tran [num [expr {$step / 4.0}]] $stop"] $text]
+    }
+    return [run_as_built $folder $name $text $required]
+}
+set finer 0
+
+proc finer {script} {
+    set saved $measure::tick
+    set measure::tick [expr {$saved / 4.0}]
+    set ::finer 1
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set measure::tick $saved
+        set ::finer 0
+    }
+}
+
+proc step_comparison {corner i j} {
+    set coarse [delay_figures $corner $i $j coarse]
+    set fine [finer {delay_figures $corner $i $j fine}]
+    set result {}
+    dict for {key value} $fine {
+        set allowed [expr {0.01 * abs($value)}]
+        if {![string match energy,* $key]} {
+            set allowed [expr {max($allowed, 0.5e-12)}]
+        }
+        set moved [expr {abs([dict get $coarse $key] - $value)}]
+        if {$moved > $allowed} {
+            lappend result "$key: [format %.5g [dict get $coarse $key]] against [format %.5g $value] at a step four times finer"
+        }
+    }
+    return [expr {$result eq "" ? "ok" : $result}]
+}
+
+test char-step-1 {CLK to Q at 500 ps clock slew and 10 fF, fast corner: a step four times finer} -body {
+    step_comparison fast_1p32V_m40C 4 2
+} -result ok
+
+cleanupTests
