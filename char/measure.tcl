@@ -8,7 +8,7 @@ namespace eval measure {
     variable counter 0
 
     # Search and acceptance rules
-    variable steps          10
+    variable resolution     0.2e-12
     variable first_half     400e-12
     variable later_half     100e-12
     variable reach          0.9e-9
@@ -21,8 +21,12 @@ namespace eval measure {
     variable slew_low       0.2
     variable slew_high      0.8
 
-    # Time points near measured edges
-    variable tick           5e-12
+    # Largest time step of every deck. A step four times finer moves no
+    # figure by more than 1% or 0.5 ps.
+    variable max_step       2e-12
+
+    # Guard after a clock edge before D may change in the high phase
+    variable guard          0.4e-9
 }
 
 # ============================================================================
@@ -116,7 +120,19 @@ proc measure::instance {context name suffix} {
     return "$name [join $nets] [dict get $context cell]\n"
 }
 
-proc measure::transient {context title waves load tstop windows measures} {
+# The step is bounded by .tran alone. Breakpoints would not serve, because
+# ngspice takes the first step after each breakpoint by backward Euler.
+proc measure::transient {context title waves load tstop measures} {
+    variable max_step
+
+    # Where the steps meet a breakpoint or the stop time within rounding
+    # error, ngspice tries a step of under 1e-21 s, which does not converge.
+    # A breakpoint within minbreak (5e-5 of the step, the default of ngspice
+    # without XSPICE) of the last time point is dropped. The stop is never
+    # dropped, so the stop time is set 0.37 of a step past a whole
+    # picosecond, off the grid of steps that follow a breakpoint at a round
+    # time.
+    set stop [expr {ceil($tstop / 1e-12 - 1e-6) * 1e-12 + 0.37 * $max_step}]
     set vdd [dict get $context vdd]
     set text [spice::header $context $title]
     append text "vvdd vdd 0 [spice::num $vdd]\n"
@@ -126,10 +142,8 @@ proc measure::transient {context title waves load tstop windows measures} {
     }
     append text [instance $context xdut ""]
     append text "cload [net [cells::output [dict get $context row]] {}] 0 [spice::num $load]\n"
-    append text [spice::ticks $windows]
-    # The step bound applies everywhere, so it is kept coarse and the ticks
-    # give the fine steps near the measured edges.
-    append text ".tran [spice::num [expr {$tstop / 50.0}]] [spice::num $tstop]\n"
+    append text ".options minbreak=[spice::num [expr {5e-5 * $max_step}]]\n"
+    append text ".tran [spice::num $max_step] [spice::num $stop] 0 [spice::num $max_step]\n"
     append text [join $measures \n]\n
     append text ".end\n"
     return $text
@@ -154,12 +168,6 @@ proc measure::integral {name source from to} {
 
 proc measure::average {name source from to} {
     return ".meas tran $name avg i($source) from=[spice::num $from] to=[spice::num $to]"
-}
-
-# Leakage is averaged over the last 200 ps of a window, which must hold
-# time points of its own.
-proc measure::tail {end} {
-    return [list [expr {$end - 0.2e-9}] $end 40e-12]
 }
 
 # ============================================================================
@@ -230,7 +238,6 @@ proc measure::delay_point {context i j} {
     variable slew_low
     variable slew_high
     variable settled_share
-    variable tick
     variable figures
 
     set row    [dict get $context row]
@@ -242,8 +249,6 @@ proc measure::delay_point {context i j} {
 
     # Output settling grows with the load.
     set settle [expr {1.0e-9 + $load * 4e4}]
-    set step   [expr {$tick + $load * 50.0}]
-    set span   [expr {0.3e-9 + $load * 2e4}]
 
     if {[dict get $row kind] eq "flop"} {
         set clock [dict get $row clock]
@@ -276,13 +281,10 @@ proc measure::delay_point {context i j} {
     }
 
     set measures {}
-    set windows {}
     foreach event $events {
         lassign $event direction time end
         set start [expr {$time - $ramp / 2.0}]
         set end   [expr {$end - 1e-12}]
-        lappend windows [list [expr {$start - 5e-12}] [expr {$time + $ramp / 2.0 + $span}] $step] \
-            [tail $end]
         lappend measures \
             [cross ${direction}_t50 $output $delay_level $direction $start $vdd] \
             [cross ${direction}_t20 $output $slew_low $direction $start $vdd] \
@@ -299,7 +301,7 @@ proc measure::delay_point {context i j} {
         }
     }
     set text [transient $context "delay and slew at slew [spice::num $slew], load [spice::num $load]" \
-        $waves $load $tstop $windows $measures]
+        $waves $load $tstop $measures]
     set values [spice::run [dict get $context folder] $name $text $required]
 
     foreach event $events {
@@ -346,7 +348,6 @@ namespace eval measure {
 
 proc measure::passive_point {context i} {
     variable flop_steps
-    variable tick
     variable figures
 
     set row    [dict get $context row]
@@ -374,7 +375,6 @@ proc measure::passive_point {context i} {
     set outputs [expected_outputs $context $steps $levels]
 
     set measures {}
-    set windows {}
     set required {}
     set count [llength $steps]
     for {set k 0} {$k < $count} {incr k} {
@@ -388,8 +388,6 @@ proc measure::passive_point {context i} {
             continue
         }
         set pin [lindex $steps $k]
-        lappend windows [list [expr {$start - 5e-12}] [expr {$time + $ramp / 2.0 + 0.3e-9}] $tick] \
-            [tail $end]
         lappend measures \
             [integral ${name}_pin v_[net $pin {}] $start $end] \
             [integral ${name}_supply vvdd $start $end] \
@@ -397,7 +395,7 @@ proc measure::passive_point {context i} {
         lappend required ${name}_pin ${name}_supply ${name}_leak
     }
     set text [transient $context "pin capacitance and input energy at slew [spice::num $slew]" \
-        $waves $load $tstop $windows $measures]
+        $waves $load $tstop $measures]
     set values [spice::run [dict get $context folder] passive_$i $text $required]
 
     for {set k 0} {$k < $count} {incr k} {
@@ -470,7 +468,7 @@ proc measure::leakage {context} {
         incr index
     }
     set text [transient $context "states for leakage" $waves [lindex [dict get $context loads] 0] \
-        $tstop {} $measures]
+        $tstop $measures]
     set values [spice::run [dict get $context folder] leakage_states $text $required]
 
     # Operating points
@@ -531,15 +529,18 @@ proc measure::leakage {context} {
 # Constraints
 # ============================================================================
 
-# The clock edge under test is t2. An earlier edge stores the opposite value,
-# and D moves to the value under test long before t2 (relaxed) or at the
-# tested time: before t2 by the setup time, or back after t2 by the hold time.
+# The clock edge under test is t2. An earlier edge t1 stores the opposite
+# value, and D moves to the value under test long before t2 (relaxed) or at
+# the tested time: before t2 by the setup time, or back after t2 by the hold
+# time. The high phase after t1 leaves room for two data ramps after its
+# guard.
 proc measure::constraint_timing {data_slew clock_slew} {
     variable reach
+    variable guard
     set clock_ramp [spice::ramp $clock_slew]
     set data_ramp  [spice::ramp $data_slew]
     set lead  [expr {$reach + $data_ramp + 0.1e-9}]
-    set high  [expr {$clock_ramp + max(1.2e-9, $reach + $data_ramp / 2.0 + 0.4e-9)}]
+    set high  [expr {$clock_ramp + max(1.2e-9, $reach + $data_ramp / 2.0 + 0.4e-9, $guard + 2.0 * $data_ramp)}]
     set low   [expr {$lead + $data_ramp / 2.0 + $clock_ramp / 2.0 + 0.2e-9}]
     set t1    [expr {0.1e-9 + $clock_ramp / 2.0}]
     set t2    [expr {$t1 + $high + $low}]
@@ -547,14 +548,38 @@ proc measure::constraint_timing {data_slew clock_slew} {
         high $high t1 $t1 t2 $t2 tstop [expr {$t2 + $high - $clock_ramp / 2.0}]]
 }
 
-# kind is relaxed, setup or hold; value is the level stored at t2.
-proc measure::constraint_run {context kind value data_slew clock_slew offset relaxed} {
+# Data histories of a setup or hold run. D's change before the tested one
+# comes in the clock-low phase before t2 (hold) or before t1 (setup), or it
+# ends as CLK starts to fall after t1. For setup D then first takes the
+# tested value once the guard after t1 has passed.
+proc measure::data_edges {timing kind history offset} {
+    variable guard
+    dict with timing {}
+    set tested [expr {$kind eq "setup" ? $t2 - $offset : $t2 + $offset}]
+    set early [expr {$t1 + $high - $clock_ramp / 2.0 - $data_ramp / 2.0}]
+    switch -- $kind/$history {
+        relaxed/low { set times [list [expr {$t2 - $lead}]] }
+        setup/low   { set times [list $tested] }
+        setup/high  { set times [list [expr {$t1 + $clock_ramp / 2.0 + $guard + $data_ramp / 2.0}] $early $tested] }
+        hold/low    { set times [list [expr {$t2 - $lead}] $tested] }
+        hold/high   { set times [list $early $tested] }
+        default     { error "no data history $history for a $kind run" }
+    }
+    set edges {}
+    foreach time $times {
+        lappend edges [list $time $data_ramp]
+    }
+    return $edges
+}
+
+# kind is relaxed, setup or hold, history low or high; value is the level
+# stored at t2.
+proc measure::constraint_run {context kind history value data_slew clock_slew offset relaxed} {
     variable reach
     variable delay_level
     variable slew_low
     variable slew_high
     variable push_out
-    variable tick
 
     set row   [dict get $context row]
     set vdd   [dict get $context vdd]
@@ -568,12 +593,7 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
         error "constraint search reached [spice::num $offset] s, beyond its [spice::num $reach] s"
     }
     set clock_edges [list [list $t1 $clock_ramp] [list [expr {$t1 + $high}] $clock_ramp] [list $t2 $clock_ramp]]
-    switch -- $kind {
-        relaxed { set data_edges [list [list [expr {$t2 - $lead}] $data_ramp]] }
-        setup   { set data_edges [list [list [expr {$t2 - $offset}] $data_ramp]] }
-        hold    { set data_edges [list [list [expr {$t2 - $lead}] $data_ramp] \
-                                       [list [expr {$t2 + $offset}] $data_ramp]] }
-    }
+    set data_edges [data_edges $timing $kind $history $offset]
     set waves [dict create $clock [list 0 $clock_edges] $data [list [expr {1 - $value}] $data_edges]]
 
     set direction [expr {$value ? "rise" : "fall"}]
@@ -581,7 +601,6 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
     set measures [list [cross t50 $output $delay_level $direction $start $vdd]]
     set required {}
     if {$kind eq "relaxed"} {
-        set span 0.6e-9
         lappend measures \
             [cross t20 $output $slew_low $direction $start $vdd] \
             [cross t80 $output $slew_high $direction $start $vdd] \
@@ -593,19 +612,12 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
         if {$check >= $tstop} {
             error "constraint run ends before its output can be checked"
         }
-        set span [expr {$check - $t2 + 0.05e-9}]
         lappend measures [extreme worst [expr {$value ? "min" : "max"}] $output $check [expr {$tstop - 2e-12}]]
         set required worst
     }
-    set windows [list [list [expr {$start - 10e-12}] [expr {$t2 + $clock_ramp / 2.0 + $span}] $tick]]
-    foreach edge $data_edges {
-        lassign $edge time
-        if {$time + $data_ramp / 2.0 > $start - 0.3e-9 && $time - $data_ramp / 2.0 < $t2 + $span} {
-            lappend windows [list [expr {$time - $data_ramp / 2.0}] [expr {$time + $data_ramp / 2.0}] $tick]
-        }
-    }
-    set title "$kind of $data to $clock, stored $value, data slew [spice::num $data_slew], clock slew [spice::num $clock_slew]"
-    set text [transient $context $title $waves [lindex [dict get $context loads] 0] $tstop $windows $measures]
+    set title "$kind of $data to $clock, stored $value, data history $history,\
+        data slew [spice::num $data_slew], clock slew [spice::num $clock_slew]"
+    set text [transient $context $title $waves [lindex [dict get $context loads] 0] $tstop $measures]
     return [list $text $required $t2 $tstop]
 }
 
@@ -613,7 +625,7 @@ proc measure::constraint_run {context kind value data_slew clock_slew offset rel
 proc measure::relaxed_point {context j value} {
     set clock_slew [lindex [dict get $context constraint_slews] $j]
     set data_slew  [dict get $context data_slew]
-    lassign [constraint_run $context relaxed $value $data_slew $clock_slew 0 {}] text required t2
+    lassign [constraint_run $context relaxed low $value $data_slew $clock_slew 0 {}] text required t2
     set values [spice::run [dict get $context folder] relaxed_${j}_$value $text $required]
     if {![at_rail [dict get $values final] $value [dict get $context vdd]]} {
         error "relaxed_${j}_$value: the flip-flop does not store $value"
@@ -626,12 +638,12 @@ proc measure::relaxed_point {context j value} {
 
 # A search step passes when Q reaches its level, its CLK to Q delay is within
 # the push-out limit and it stays at its rail afterwards.
-proc measure::constraint_passes {context kind value i j offset} {
+proc measure::constraint_passes {context kind history value i j offset} {
     set data_slew  [lindex [dict get $context constraint_slews] $i]
     set clock_slew [lindex [dict get $context constraint_slews] $j]
     set relaxed [task::get [dict get $context key]/relaxed/$j/$value]
-    lassign [constraint_run $context $kind $value $data_slew $clock_slew $offset $relaxed] text required t2
-    set name ${kind}_${value}_${i}_${j}_[incr ::measure::counter]
+    lassign [constraint_run $context $kind $history $value $data_slew $clock_slew $offset $relaxed] text required t2
+    set name ${kind}_${history}_${value}_${i}_${j}_[incr ::measure::counter]
     set values [spice::run [dict get $context folder] $name $text $required]
     if {![dict exists $values t50]} {
         return 0
@@ -641,11 +653,12 @@ proc measure::constraint_passes {context kind value i j offset} {
                   && [at_rail [dict get $values worst] $value [dict get $context vdd]]}]
 }
 
-# Bisection with a fixed count of steps. The passing side is the upper end;
-# the result is the last passing value, with flags for whether any step
-# passed and any failed.
+# Bisection down to the resolution, so with a count of steps fixed by the
+# window. The passing side is the upper end; the result is the last passing
+# value, with flags for whether any step passed and any failed.
 proc measure::bisect {low high test} {
-    variable steps
+    variable resolution
+    set steps [expr {int(ceil(log(($high - $low) / $resolution) / log(2.0)))}]
     set passed 0
     set failed 0
     for {set k 0} {$k < $steps} {incr k} {
@@ -716,7 +729,14 @@ proc measure::constraint_point {context kind direction i j} {
     set label "[dict get $context key]: $kind $direction at [ps [lindex [dict get $context constraint_slews] $i]] ps data\
         and [ps [lindex [dict get $context constraint_slews] $j]] ps clock slew"
     set result [search $label $centre [expr {$near eq ""}] -1.0 \
-        [list measure::constraint_passes $context $kind $value $i $j]]
+        [list measure::constraint_passes $context $kind high $value $i $j]]
+
+    # The worse history gives the figure. Each history fails below its own
+    # boundary, so if the clock-low history passes at this one, it stands.
+    if {![constraint_passes $context $kind low $value $i $j $result]} {
+        set result [search "$label, D's earlier change in the clock-low phase" $result 0 -1.0 \
+            [list measure::constraint_passes $context $kind low $value $i $j]]
+    }
     set figures([dict get $context key],$kind,$direction,$i,$j) $result
     task::put [dict get $context key]/$kind/$direction/$i/$j $result
 }
@@ -730,7 +750,6 @@ proc measure::constraint_point {context kind direction i j} {
 # time; for a low pulse the short low time precedes it, with D set while
 # the clock was high.
 proc measure::width_run {context kind j width} {
-    variable tick
     variable push_out
     set row   [dict get $context row]
     set vdd   [dict get $context vdd]
@@ -768,7 +787,6 @@ proc measure::width_run {context kind j width} {
     set waves [dict create $clock [list 0 $clock_edges] $data [list 0 $data_edges]]
 
     set measures {}
-    set windows {}
     set checks {}
     foreach edge [list [list x $tx rise $rise_relaxed [expr {$ty - $clock_ramp / 2.0}]] \
                        [list y $ty fall $fall_relaxed [expr {$tstop - 2e-12}]]] {
@@ -781,12 +799,10 @@ proc measure::width_run {context kind j width} {
         }
         lappend measures [cross ${name}_t50 $output 0.5 $direction $start $vdd] \
             [extreme ${name}_worst [expr {$direction eq "rise" ? "min" : "max"}] $output $check $end]
-        lappend windows [list [expr {$start - 10e-12}] \
-            [expr {$time + max($width + $clock_ramp / 2.0, $check - $time) + 0.05e-9}] $tick]
         lappend checks [list $name $time $direction $relaxed_delay]
     }
     set title "minimum $kind pulse of $clock at slew [spice::num $clock_slew], width [spice::num $width]"
-    set text [transient $context $title $waves [lindex [dict get $context loads] 0] $tstop $windows $measures]
+    set text [transient $context $title $waves [lindex [dict get $context loads] 0] $tstop $measures]
     set values [spice::run [dict get $context folder] width_${kind}_${j}_[incr ::measure::counter] \
         $text {x_worst y_worst}]
     return [width_passes $values $checks $vdd]

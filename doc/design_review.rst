@@ -34,7 +34,7 @@ The first review of the architecture reported the findings below, each as a sche
    * - 4
      - Characterisation with 14 bisection steps and full tables takes about 640 transients per flip-flop and corner, which puts CI at 64 to 78 minutes against 60.
      - high
-     - 10 bisection steps, each later point searching 100 ps around its neighbour, time steps bounded only near measured edges, the block built beside characterisation, and the minutes of every stage printed by ``.ci/run``.
+     - 10 bisection steps for each later point, which searches 100 ps around its neighbour's result, the block built beside characterisation, and the minutes of every stage printed by ``.ci/run``.
      - Stage minutes printed by ``.ci/run``. In step 2 a clean-clone run on two cores took 3.98 minutes to characterise tspcdff_1 at three corners and 8.35 minutes in all. In step 3, with tspckdff_1's benches and faults added, the run of commit f331baa took 3.73 and 13.47 minutes (README, section 6). The budget is checked again when tspckdffr_1 lands.
    * - 5
      - The 10 nA hold sink is 0.83 times the real worst off-state current onto A and C (MP2 and MP4 at 0.84 um conduct 12 nA at ff, 125 C).
@@ -426,3 +426,23 @@ The finding below came from two extracted tspcdff_1 in a shift register on one c
      - high
      - Two inverters buffer CLK, and every clocked device switches on CLKI.
      - Project row shift_slow_clock, passed at every corner.
+
+12 Findings of the characteriser
+================================
+
+The finding below came from runs of the characteriser's own decks for tspcdff_1 with another data history and a finer time step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 53
+     - Typical hold of D falling is 5.5 ps optimistic when D's earlier change comes in the clock-high phase.
+     - high
+     - Both data histories searched and the worse written, with every step bounded at 2 ps.
+     - tests/char_step.test, passed.

@@ -68,11 +68,11 @@ library (clockcells_fast_1p32V_m40C) {
     dont_use : true;
     cell_leakage_power : 1.06491e+07;
     leakage_power () {
-      value : 1.15289e+07;
+      value : 1.15288e+07;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.15289e+07;
+      value : 1.15288e+07;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
@@ -80,7 +80,7 @@ library (clockcells_fast_1p32V_m40C) {
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 836.459;
+      value : 836.46;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
@@ -96,7 +96,7 @@ library (clockcells_fast_1p32V_m40C) {
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.9538e+07;
+      value : 1.95378e+07;
       when : "CLK&D&!IQ";
     }
     pin (Q) {
@@ -111,44 +111,44 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0678467, 0.0730067, 0.0867667, 0.122107, 0.242937", \
-            "0.0760033, 0.0807633, 0.0945133, 0.129843, 0.250743", \
-            "0.09072, 0.0955, 0.10931, 0.14466, 0.26558", \
-            "0.11074, 0.11562, 0.12959, 0.16425, 0.28617", \
-            "0.13934, 0.14404, 0.15767, 0.19247, 0.31353" \
+            "0.0678267, 0.0725767, 0.0863067, 0.121627, 0.242547", \
+            "0.0758533, 0.0806033, 0.0943333, 0.129653, 0.250573", \
+            "0.09089, 0.09564, 0.10937, 0.14471, 0.26563", \
+            "0.11167, 0.11642, 0.13016, 0.1655, 0.28643", \
+            "0.13924, 0.144, 0.15774, 0.19311, 0.31406" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01128, 0.01599, 0.03256, 0.08188, 0.25709", \
-            "0.01131, 0.01593, 0.03254, 0.08189, 0.25709", \
-            "0.01132, 0.01597, 0.03257, 0.08189, 0.25709", \
-            "0.01139, 0.01603, 0.03258, 0.08191, 0.25709", \
-            "0.01159, 0.0162, 0.03273, 0.08193, 0.25709" \
+            "0.01134, 0.01594, 0.03255, 0.08187, 0.25705", \
+            "0.01131, 0.01599, 0.03254, 0.08186, 0.25705", \
+            "0.01136, 0.01599, 0.03255, 0.08187, 0.25706", \
+            "0.01139, 0.01603, 0.03257, 0.08188, 0.25707", \
+            "0.01155, 0.01611, 0.03265, 0.0819, 0.25708" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0911767, 0.0955867, 0.107817, 0.138167, 0.241167", \
-            "0.0992467, 0.103667, 0.115897, 0.146247, 0.249167", \
-            "0.114557, 0.118977, 0.131187, 0.161587, 0.264567", \
-            "0.135837, 0.140267, 0.152507, 0.182907, 0.286067", \
-            "0.163307, 0.167837, 0.180287, 0.210667, 0.313667" \
+            "0.0911367, 0.0955667, 0.107777, 0.138157, 0.241067", \
+            "0.0992067, 0.103637, 0.115847, 0.146227, 0.249167", \
+            "0.114477, 0.118907, 0.131117, 0.161497, 0.264367", \
+            "0.135647, 0.140077, 0.152287, 0.182657, 0.285567", \
+            "0.163467, 0.167897, 0.180117, 0.210467, 0.313367" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01092, 0.01474, 0.02802, 0.06761, 0.2096", \
-            "0.01097, 0.01474, 0.02798, 0.06762, 0.2096", \
-            "0.01095, 0.01473, 0.02802, 0.06762, 0.2096", \
-            "0.01098, 0.0147, 0.02798, 0.06761, 0.2096", \
-            "0.01099, 0.01475, 0.02801, 0.0676, 0.2096" \
+            "0.01094, 0.0147, 0.02797, 0.06759, 0.2096", \
+            "0.01095, 0.01472, 0.02798, 0.06759, 0.2096", \
+            "0.01095, 0.01471, 0.02797, 0.0676, 0.2095", \
+            "0.01098, 0.01475, 0.02798, 0.0676, 0.2096", \
+            "0.01102, 0.01478, 0.02802, 0.0676, 0.2096" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02266, 0.0228761, 0.0231884, 0.0234319, 0.023577", \
-            "0.0223129, 0.0224542, 0.0227426, 0.0230018, 0.0231454", \
-            "0.0222677, 0.0224257, 0.0227349, 0.022974, 0.023074", \
-            "0.0230459, 0.0230363, 0.0233558, 0.0234617, 0.0237629", \
-            "0.0267218, 0.0266303, 0.0269994, 0.0268736, 0.0270717" \
+            "0.0226546, 0.0227961, 0.0230864, 0.0233096, 0.0234503", \
+            "0.022262, 0.0224037, 0.0226934, 0.022935, 0.0230583", \
+            "0.0222079, 0.0223508, 0.0226395, 0.0228819, 0.0230054", \
+            "0.0230129, 0.0231506, 0.0234346, 0.0236813, 0.0238104", \
+            "0.0260683, 0.026194, 0.0264638, 0.0267206, 0.0268619" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0268092, 0.0269508, 0.0272252, 0.0274793, 0.0275873", \
-            "0.0264432, 0.026578, 0.0268402, 0.0271013, 0.0273194", \
-            "0.0262756, 0.0264159, 0.0266837, 0.0269385, 0.0271574", \
-            "0.0268017, 0.0269366, 0.0272109, 0.0274934, 0.0277692", \
-            "0.0302991, 0.0303361, 0.0301622, 0.0304335, 0.0306744" \
+            "0.0267266, 0.026864, 0.0271156, 0.0273928, 0.0275755", \
+            "0.0263328, 0.026471, 0.0267479, 0.0269998, 0.027208", \
+            "0.0262475, 0.026384, 0.0266525, 0.026909, 0.0271128", \
+            "0.0270123, 0.0271468, 0.0274129, 0.0276635, 0.0278635", \
+            "0.030004, 0.0301353, 0.0303956, 0.0306396, 0.0308345" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0035352;
-      rise_capacitance : 0.00353106;
-      fall_capacitance : 0.0035352;
+      capacitance : 0.00353209;
+      rise_capacitance : 0.00353161;
+      fall_capacitance : 0.00353209;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0296875, 0.0621841, 0.126073" \
+            "0.0292969, 0.0622494, 0.126757" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0609375, 0.0821976, 0.176148" \
+            "0.0607422, 0.0824118, 0.176177" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0225963, 0.0222267, 0.0225126, 0.0230106, 0.0289675" \
+            "0.0226169, 0.0222425, 0.0221544, 0.0229234, 0.0259278" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0233902, 0.0231044, 0.0231582, 0.024028, 0.0273447" \
+            "0.0233551, 0.0230876, 0.0231289, 0.0240226, 0.0271283" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00244282;
-      rise_capacitance : 0.00236833;
-      fall_capacitance : 0.00244282;
+      capacitance : 0.00237219;
+      rise_capacitance : 0.00236426;
+      fall_capacitance : 0.00237219;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0257812, -0.0517578, -0.103516", \
-            "-0.00703125, -0.0330078, -0.101562", \
-            "0.0294922, 0.000585938, -0.0664062" \
+            "-0.0251953, -0.0509766, -0.100195", \
+            "-0.00644531, -0.0322266, -0.0841797", \
+            "0.0300781, 0.00253906, -0.0529297" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0140625, -0.00898438, -0.04375", \
-            "0.0328125, 0.00957031, -0.0285156", \
-            "0.0808594, 0.0546875, 0.0115234" \
+            "0.0126953, -0.00898437, -0.0460937", \
+            "0.0318359, 0.00957031, -0.0292969", \
+            "0.0792969, 0.0548828, 0.0101563" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0460938, 0.0681641, 0.115234", \
-            "0.0390625, 0.0609375, 0.108203", \
-            "0.059375, 0.0730469, 0.119531" \
+            "0.0457031, 0.0681641, 0.115625", \
+            "0.0392578, 0.0611328, 0.108398", \
+            "0.0566406, 0.0736328, 0.119531" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0, 0.0201172, 0.0552734", \
-            "-0.0166016, 0.00507812, 0.0369141", \
-            "-0.0486328, -0.0269531, 0.00800781" \
+            "0.00371094, 0.0248047, 0.0628906", \
+            "-0.0105469, 0.0109375, 0.05", \
+            "-0.0345703, -0.0126953, 0.028125" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_fast_1p32V_m40C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00180532, 0.00169351, 0.00173287, 0.00222106, 0.00397933" \
+            "0.00181226, 0.00169424, 0.00173329, 0.00222151, 0.00397837" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0078785, 0.0077968, 0.00776746, 0.008173, 0.00968739" \
+            "0.00785625, 0.00778917, 0.00776536, 0.0080719, 0.00964708" \
           );
         }
       }

@@ -68,11 +68,11 @@ library (clockcells_slow_1p08V_125C) {
     dont_use : true;
     cell_leakage_power : 769191;
     leakage_power () {
-      value : 8445.2;
+      value : 8445.19;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 8651.03;
+      value : 8651.04;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
@@ -84,7 +84,7 @@ library (clockcells_slow_1p08V_125C) {
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 8445.18;
+      value : 8445.19;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
@@ -111,44 +111,44 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.159787, 0.170977, 0.204147, 0.291617, 0.592497", \
-            "0.168943, 0.180143, 0.213333, 0.300823, 0.601853", \
-            "0.19135, 0.203, 0.23731, 0.32489, 0.62599", \
-            "0.23552, 0.24667, 0.2797, 0.36636, 0.66784", \
-            "0.30154, 0.31501, 0.34515, 0.43292, 0.73331" \
+            "0.159917, 0.171087, 0.204247, 0.291737, 0.592757", \
+            "0.168623, 0.179793, 0.212963, 0.300443, 0.601473", \
+            "0.19097, 0.20214, 0.23531, 0.32279, 0.62382", \
+            "0.2348, 0.24598, 0.27916, 0.36666, 0.66769", \
+            "0.30344, 0.31463, 0.34782, 0.43535, 0.73641" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02627, 0.03769, 0.07856, 0.19947, 0.62658", \
-            "0.02628, 0.0377, 0.07857, 0.19947, 0.62658", \
-            "0.02632, 0.03768, 0.07858, 0.19948, 0.62659", \
-            "0.02634, 0.03772, 0.07861, 0.19949, 0.6266", \
-            "0.02645, 0.0378, 0.07865, 0.19951, 0.6266" \
+            "0.02626, 0.03764, 0.07854, 0.19945, 0.62655", \
+            "0.02626, 0.03764, 0.07855, 0.19945, 0.62656", \
+            "0.02629, 0.03766, 0.07855, 0.19945, 0.62656", \
+            "0.02633, 0.0377, 0.07858, 0.19947, 0.62657", \
+            "0.02644, 0.0378, 0.07864, 0.1995, 0.62659" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.220327, 0.231027, 0.261017, 0.336917, 0.595867", \
-            "0.229067, 0.239767, 0.269797, 0.345847, 0.603867", \
-            "0.251727, 0.262457, 0.292637, 0.368847, 0.626267", \
-            "0.296557, 0.307237, 0.337237, 0.412937, 0.670967", \
-            "0.367577, 0.378237, 0.408157, 0.483867, 0.741967" \
+            "0.219777, 0.230437, 0.260317, 0.336007, 0.593967", \
+            "0.228617, 0.239277, 0.269157, 0.344847, 0.602767", \
+            "0.251267, 0.261927, 0.291807, 0.367497, 0.625467", \
+            "0.296147, 0.306817, 0.336697, 0.412387, 0.670367", \
+            "0.366877, 0.377547, 0.407437, 0.483067, 0.741067" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.02605, 0.03524, 0.06765, 0.16414, 0.5082", \
-            "0.02607, 0.03524, 0.06766, 0.16415, 0.5082", \
-            "0.02608, 0.03526, 0.06768, 0.16415, 0.5082", \
-            "0.02609, 0.0353, 0.06768, 0.16416, 0.5082", \
-            "0.02619, 0.03537, 0.06771, 0.1641, 0.5082" \
+            "0.02604, 0.03523, 0.06764, 0.16413, 0.5081", \
+            "0.02604, 0.03523, 0.06764, 0.16414, 0.5082", \
+            "0.02605, 0.03523, 0.06764, 0.16413, 0.5082", \
+            "0.02609, 0.03527, 0.06766, 0.16414, 0.5082", \
+            "0.02618, 0.03534, 0.06771, 0.1641, 0.5082" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01475, 0.0148507, 0.0150332, 0.0151581, 0.0152518", \
-            "0.0146323, 0.01473, 0.0149082, 0.015035, 0.0151027", \
-            "0.0143955, 0.01452, 0.014762, 0.0149031, 0.0149804", \
-            "0.0143113, 0.0143927, 0.014544, 0.014637, 0.0147738", \
-            "0.0142932, 0.0144838, 0.0145276, 0.0146795, 0.014732" \
+            "0.0147502, 0.014847, 0.0150235, 0.0151513, 0.0152312", \
+            "0.0145899, 0.0146869, 0.0148634, 0.0150034, 0.0150703", \
+            "0.0143539, 0.0144521, 0.0146286, 0.0147672, 0.0148347", \
+            "0.0142193, 0.0143162, 0.014492, 0.014633, 0.0147015", \
+            "0.0143882, 0.0144823, 0.0146556, 0.0148005, 0.0148711" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0175268, 0.0176269, 0.017806, 0.0179847, 0.018196", \
-            "0.0174087, 0.0175071, 0.017683, 0.0178525, 0.0179633", \
-            "0.0172302, 0.0173308, 0.0175072, 0.0176661, 0.0177471", \
-            "0.0170444, 0.0171471, 0.0173326, 0.01749, 0.0175901", \
-            "0.0170757, 0.0171677, 0.0173349, 0.0175033, 0.0176522" \
+            "0.0175535, 0.0176532, 0.0178156, 0.0179858, 0.0181033", \
+            "0.0173975, 0.0174973, 0.0176761, 0.01783, 0.0179641", \
+            "0.0171692, 0.0172689, 0.0174437, 0.017602, 0.0177342", \
+            "0.0170277, 0.0171261, 0.0173011, 0.0174586, 0.0175905", \
+            "0.0171778, 0.0172747, 0.0174466, 0.0176021, 0.0177316" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00330601;
-      rise_capacitance : 0.00330318;
-      fall_capacitance : 0.00330601;
+      capacitance : 0.00330255;
+      rise_capacitance : 0.00330244;
+      fall_capacitance : 0.00330255;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0695313, 0.10993, 0.27837" \
+            "0.0691406, 0.110007, 0.281152" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.160937, 0.154297, 0.338316" \
+            "0.157227, 0.159766, 0.338237" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0146037, 0.0144797, 0.0141331, 0.0142459, 0.0145072" \
+            "0.0145992, 0.0144533, 0.0142209, 0.0140695, 0.0142243" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0152665, 0.0150964, 0.0149143, 0.0148135, 0.0149286" \
+            "0.0152444, 0.0150813, 0.0149006, 0.0147823, 0.0149269" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00220794;
-      rise_capacitance : 0.00219709;
-      fall_capacitance : 0.00220794;
+      capacitance : 0.00220624;
+      rise_capacitance : 0.00219362;
+      fall_capacitance : 0.00220624;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0203125, -0.0591797, -0.210742", \
-            "0.00957031, -0.0355469, -0.175195", \
-            "0.0693359, 0.0355469, -0.0912109" \
+            "-0.0179687, -0.0566406, -0.210742", \
+            "0.0113281, -0.0300781, -0.177148", \
+            "0.0714844, 0.034375, -0.0882812" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.04375, 0.0103516, -0.0865234", \
-            "0.0712891, 0.0369141, -0.0597656", \
-            "0.187695, 0.150195, 0.0433594" \
+            "0.0394531, 0.0078125, -0.0888672", \
+            "0.0666016, 0.0349609, -0.0619141", \
+            "0.181055, 0.148437, 0.0435547" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_slow_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.113281, 0.142969, 0.254687", \
-            "0.090625, 0.120703, 0.231641", \
-            "0.0683594, 0.0951172, 0.199805" \
+            "0.112891, 0.143164, 0.254492", \
+            "0.0910156, 0.121094, 0.232227", \
+            "0.0707031, 0.0972656, 0.201367" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.00859375, 0.0203125, 0.116406", \
-            "-0.0355469, -0.00566406, 0.0894531", \
-            "-0.127539, -0.0970703, 0.003125" \
+            "-0.000976562, 0.0294922, 0.126953", \
+            "-0.0269531, 0.003125, 0.0998047", \
+            "-0.10625, -0.0753906, 0.0257812" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_slow_1p08V_125C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00143002, 0.00136639, 0.00130446, 0.0012784, 0.0013958" \
+            "0.00143691, 0.00136771, 0.0013043, 0.00127873, 0.00139525" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00514619, 0.00511078, 0.00506143, 0.00502536, 0.00503033" \
+            "0.0051316, 0.00510318, 0.00505775, 0.00502249, 0.00502911" \
           );
         }
       }

@@ -66,29 +66,29 @@ library (clockcells_typ_1p20V_25C) {
     area : 30.8448;
     /* state is lost when CLK stays low for more than 100 ns */
     dont_use : true;
-    cell_leakage_power : 3.48941e+06;
+    cell_leakage_power : 3.48942e+06;
     leakage_power () {
-      value : 497638;
+      value : 497626;
       when : "!CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 497606;
+      value : 497621;
       when : "!CLK&D&!IQ";
     }
     leakage_power () {
-      value : 1.2962e+07;
+      value : 1.29621e+07;
       when : "CLK&D&IQ";
     }
     leakage_power () {
-      value : 370.485;
+      value : 370.484;
       when : "CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497627;
+      value : 497634;
       when : "!CLK&!D&IQ";
     }
     leakage_power () {
-      value : 497613;
+      value : 497623;
       when : "!CLK&D&IQ";
     }
     leakage_power () {
@@ -96,7 +96,7 @@ library (clockcells_typ_1p20V_25C) {
       when : "CLK&!D&!IQ";
     }
     leakage_power () {
-      value : 1.2962e+07;
+      value : 1.29621e+07;
       when : "CLK&D&!IQ";
     }
     pin (Q) {
@@ -111,44 +111,44 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.100847, 0.107997, 0.129157, 0.184837, 0.376117", \
-            "0.110503, 0.117663, 0.138853, 0.194613, 0.386103", \
-            "0.12896, 0.13624, 0.15789, 0.2136, 0.40506", \
-            "0.15972, 0.16633, 0.18779, 0.24268, 0.4347", \
-            "0.20563, 0.21254, 0.23326, 0.28884, 0.48041" \
+            "0.100737, 0.107867, 0.129017, 0.184697, 0.376117", \
+            "0.109323, 0.116463, 0.137603, 0.193293, 0.384713", \
+            "0.12922, 0.13637, 0.15752, 0.2132, 0.40462", \
+            "0.16065, 0.1678, 0.18895, 0.24465, 0.43608", \
+            "0.2062, 0.21335, 0.23451, 0.29023, 0.48168" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01663, 0.02394, 0.05022, 0.12802, 0.40286", \
-            "0.01662, 0.02395, 0.05025, 0.12801, 0.40286", \
-            "0.01666, 0.02397, 0.05026, 0.12802, 0.40287", \
-            "0.01669, 0.02398, 0.05026, 0.12801, 0.40287", \
-            "0.01688, 0.02418, 0.05031, 0.12804, 0.40288" \
+            "0.01664, 0.02395, 0.05021, 0.12798, 0.40282", \
+            "0.01662, 0.02396, 0.05021, 0.12799, 0.40283", \
+            "0.01665, 0.02395, 0.05022, 0.12799, 0.40284", \
+            "0.01668, 0.024, 0.05025, 0.128, 0.40284", \
+            "0.01681, 0.02406, 0.05029, 0.12803, 0.40286" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.138977, 0.145617, 0.163917, 0.209387, 0.363267", \
-            "0.147217, 0.153857, 0.172147, 0.217687, 0.372067", \
-            "0.167537, 0.174177, 0.192467, 0.237987, 0.392067", \
-            "0.199407, 0.206037, 0.224347, 0.269897, 0.423967", \
-            "0.245957, 0.252597, 0.270797, 0.316367, 0.470467" \
+            "0.137967, 0.144607, 0.162897, 0.208407, 0.362667", \
+            "0.146617, 0.153257, 0.171547, 0.217057, 0.371367", \
+            "0.166797, 0.173437, 0.191727, 0.237237, 0.391467", \
+            "0.198907, 0.205557, 0.223847, 0.269357, 0.423567", \
+            "0.245557, 0.252197, 0.270497, 0.315967, 0.470267" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.01627, 0.02184, 0.04132, 0.09921, 0.3064", \
-            "0.0163, 0.02185, 0.04133, 0.09921, 0.3064", \
-            "0.01625, 0.02187, 0.04132, 0.09921, 0.3065", \
-            "0.01626, 0.02187, 0.04132, 0.09921, 0.3065", \
-            "0.01639, 0.02191, 0.04137, 0.0992, 0.3064" \
+            "0.01625, 0.02181, 0.0413, 0.0992, 0.3065", \
+            "0.01626, 0.02182, 0.0413, 0.0992, 0.3064", \
+            "0.01627, 0.02185, 0.0413, 0.0992, 0.3064", \
+            "0.0163, 0.02187, 0.04131, 0.0992, 0.3064", \
+            "0.01635, 0.02192, 0.04135, 0.0993, 0.3065" \
           );
         }
       }
@@ -158,22 +158,22 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0184539, 0.0185776, 0.01881, 0.0189986, 0.0191314", \
-            "0.0182831, 0.0184031, 0.0186418, 0.0188589, 0.0189741", \
-            "0.0179176, 0.0180714, 0.0183929, 0.0185811, 0.0186777", \
-            "0.0178303, 0.0179032, 0.0181514, 0.0182472, 0.0184016", \
-            "0.0189024, 0.0189851, 0.0189519, 0.0191983, 0.0193458" \
+            "0.0184318, 0.0185535, 0.018785, 0.0189594, 0.019069", \
+            "0.0181506, 0.0182722, 0.0185042, 0.0186938, 0.0187881", \
+            "0.0178805, 0.0180041, 0.0182352, 0.0184241, 0.0185181", \
+            "0.0179076, 0.0180285, 0.0182582, 0.0184502, 0.0185468", \
+            "0.0186612, 0.0187762, 0.0189989, 0.0191976, 0.0193002" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           index_2 ("0.001, 0.003, 0.01, 0.03, 0.1");
           values ( \
-            "0.0218525, 0.0219796, 0.0222017, 0.0224056, 0.0225205", \
-            "0.0215069, 0.021628, 0.0218486, 0.0220533, 0.0223519", \
-            "0.0213435, 0.0214671, 0.0216839, 0.0218678, 0.0219821", \
-            "0.0211879, 0.0212794, 0.0214792, 0.0216869, 0.0219764", \
-            "0.0217918, 0.0219221, 0.0222588, 0.0224464, 0.0226629" \
+            "0.0218111, 0.0219349, 0.0221419, 0.0223591, 0.0225013", \
+            "0.0215333, 0.0216571, 0.0218848, 0.0220814, 0.0222445", \
+            "0.0212562, 0.02138, 0.0216019, 0.0218037, 0.0219642", \
+            "0.0212615, 0.0213831, 0.0216041, 0.0218024, 0.0219608", \
+            "0.021968, 0.0220872, 0.022304, 0.0224984, 0.0226537" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00341699;
-      rise_capacitance : 0.00341521;
-      fall_capacitance : 0.00341699;
+      capacitance : 0.00341345;
+      rise_capacitance : 0.00341338;
+      fall_capacitance : 0.00341345;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -191,13 +191,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.04375, 0.0835266, 0.196433" \
+            "0.0431641, 0.0834658, 0.194283" \
           );
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.08, 0.5");
           values ( \
-            "0.096875, 0.110358, 0.245211" \
+            "0.0980469, 0.113529, 0.245105" \
           );
         }
       }
@@ -205,13 +205,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0183312, 0.01795, 0.0180898, 0.0179824, 0.0201321" \
+            "0.0182644, 0.0180005, 0.0177206, 0.0177187, 0.0184424" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.0190206, 0.0187792, 0.0186189, 0.018628, 0.0195337" \
+            "0.0189923, 0.01876, 0.0185664, 0.0186247, 0.0193867" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (clockcells_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00233459;
-      rise_capacitance : 0.00227768;
-      fall_capacitance : 0.00233459;
+      capacitance : 0.0022837;
+      rise_capacitance : 0.00227378;
+      fall_capacitance : 0.0022837;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -230,18 +230,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0164062, -0.0707031, -0.156641", \
-            "-0.00878906, -0.0417969, -0.131055", \
-            "0.05, 0.0121094, -0.0736328" \
+            "-0.0154297, -0.0677734, -0.148828", \
+            "-0.00625, -0.0410156, -0.123828", \
+            "0.0515625, 0.0179688, -0.0662109" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.025, -0.00292969, -0.0669922", \
-            "0.0478516, 0.0203125, -0.0445313", \
-            "0.125781, 0.0960938, 0.0230469" \
+            "0.0242188, -0.00371094, -0.0667969", \
+            "0.0478516, 0.0197266, -0.0441406", \
+            "0.125586, 0.0955078, 0.0240234" \
           );
         }
       }
@@ -252,18 +252,18 @@ library (clockcells_typ_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "0.0703125, 0.0978516, 0.173437", \
-            "0.0556641, 0.0828125, 0.158398", \
-            "0.0517578, 0.0746094, 0.147266" \
+            "0.0697266, 0.0976563, 0.173633", \
+            "0.0558594, 0.0832031, 0.158984", \
+            "0.0533203, 0.0763672, 0.148047" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.01, 0.08, 0.5");
           index_2 ("0.01, 0.08, 0.5");
           values ( \
-            "-0.0046875, 0.0205078, 0.0796875", \
-            "-0.0277344, -0.00078125, 0.0589844", \
-            "-0.0841797, -0.059375, 0.00761719" \
+            "0.000976562, 0.028125, 0.0917969", \
+            "-0.0207031, 0.00644531, 0.0705078", \
+            "-0.0654297, -0.0376953, 0.0294922" \
           );
         }
       }
@@ -271,13 +271,13 @@ library (clockcells_typ_1p20V_25C) {
         rise_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00162165, 0.00152788, 0.0014632, 0.00152492, 0.00196504" \
+            "0.00162924, 0.00152909, 0.00146302, 0.00152538, 0.00196427" \
           );
         }
         fall_power (passive_5) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
           values ( \
-            "0.00641062, 0.0063519, 0.00629216, 0.00629367, 0.00660885" \
+            "0.00638986, 0.00634319, 0.00628893, 0.00627714, 0.00651639" \
           );
         }
       }

@@ -131,23 +131,27 @@ test rules-driver-5 {a ramp that starts at time 0 is refused} -body {
 # ============================================================================
 
 # Passes from 123 ps up; ten steps over 800 ps resolve 0.78 ps.
-test rules-bisect-1 {the result is the last passing value, just above the boundary} -body {
+test rules-bisect-1 {the result is the last passing value, within 0.2 ps above the boundary} -body {
     lassign [measure::bisect -400e-12 400e-12 {apply {x {expr {$x >= 123e-12}}}}] value passed failed
-    list [expr {$value >= 123e-12 && $value < 123.79e-12}] $passed $failed
+    list [expr {$value >= 123e-12 && $value < 123.2e-12}] $passed $failed
 } -result {1 1 1}
 
-test rules-bisect-2 {ten steps are taken} -body {
-    set ::steps 0
-    measure::bisect 0 1 {apply {x {incr ::steps; expr {$x > 0.3}}}}
-    set ::steps
-} -result 10
+test rules-bisect-2 {a 200 ps window takes 10 steps and an 800 ps window 12} -body {
+    set counts {}
+    foreach half {100e-12 400e-12} {
+        set ::steps 0
+        measure::bisect -$half $half {apply {x {incr ::steps; expr {$x > 3e-12}}}}
+        lappend counts $::steps
+    }
+    set counts
+} -result {10 12}
 
 test rules-search-1 {a later point searches 100 ps each side, then 400 ps} -body {
     set ::tried {}
     set value [measure::search label 0.0 0 -1.0 {apply {x {lappend ::tried $x; expr {$x >= 250e-12}}}}]
-    list [expr {$value >= 250e-12 && $value < 251e-12}] [llength $::tried] \
+    list [expr {$value >= 250e-12 && $value < 250.2e-12}] [llength $::tried] \
         [expr {[lindex $::tried 0] == 0.0}] [expr {[lindex $::tried 10] == 0.0}]
-} -result {1 20 1 1}
+} -result {1 22 1 1}
 
 test rules-search-2 {no boundary in either window is an error} -body {
     list [catch {measure::search label 0.0 0 -1.0 {apply {x {return 1}}}} message] $message
@@ -156,6 +160,94 @@ test rules-search-2 {no boundary in either window is an error} -body {
 test rules-search-3 {a first point has one window} -body {
     list [catch {measure::search label 0.0 1 -1.0 {apply {x {return 0}}}} message] $message
 } -result {1 {label: no boundary found from -400 to 400 ps (no step passed)}}
+
+# ============================================================================
+# Data histories
+# ============================================================================
+
+# At 10 ps slews both ramps are 16.7 ps. t1 is at 108.3 ps and the high
+# phase lasts 1.325 ns, so CLK starts to fall at 1.425 ns. The low phase
+# lasts 1.233 ns, which puts t2 at 2.667 ns, and D leads it by 1.017 ns when
+# relaxed.
+proc history_edges {kind history offset} {
+    set timing [measure::constraint_timing 10e-12 10e-12]
+    set result {}
+    foreach edge [measure::data_edges $timing $kind $history $offset] {
+        lassign $edge time ramp
+        lappend result [format %.4g [expr {$time * 1e12}]]
+    }
+    return $result
+}
+
+test rules-history-1 {hold: the earlier change at t2 - lead, or ending as CLK starts to fall} -body {
+    list [history_edges hold low 20e-12] [history_edges hold high 20e-12]
+} -result {{1650 2687} {1417 2687}}
+
+test rules-history-2 {setup: the tested change only, or after a pulse that ends as CLK starts to fall} -body {
+    list [history_edges setup low 20e-12] [history_edges setup high 20e-12]
+} -result {2647 {525 1417 2647}}
+
+test rules-history-3 {at 500 ps data slew the high phase grows to hold the guard and two ramps} -body {
+    set timing [measure::constraint_timing 500e-12 10e-12]
+    lassign [measure::data_edges $timing setup high 0] first early
+    set ramp [dict get $timing data_ramp]
+    set rise_end [expr {[dict get $timing t1] + [dict get $timing clock_ramp] / 2.0}]
+    set fall_start [expr {[dict get $timing t1] + [dict get $timing high] - [dict get $timing clock_ramp] / 2.0}]
+    list [format %.3f [expr {([lindex $first 0] - $ramp / 2.0 - $rise_end) * 1e12}]] \
+        [format %.3f [expr {([lindex $early 0] + $ramp / 2.0 - $fall_start) * 1e12}]] \
+        [format %.3f [expr {([lindex $early 0] - [lindex $first 0] - $ramp) * 1e12}]]
+} -result {400.000 0.000 0.000}
+
+test rules-history-4 {an unknown history is an error} -body {
+    list [catch {history_edges hold middle 0} message] $message
+} -result {1 {no data history middle for a hold run}}
+
+# Each history passes at and above its own boundary. The worse (later)
+# boundary must be written whichever history holds it, to the 0.2 ps of the
+# bisection.
+proc greatest_boundary {} {
+    return [expr {1e12 * max([dict get $::boundaries high], [dict get $::boundaries low])}]
+}
+
+proc worse_history {high low} {
+    set ::boundaries [dict create high $high low $low]
+    rename measure::constraint_passes passes_as_built
+    proc measure::constraint_passes {context kind history value i j offset} {
+        return [expr {$offset >= [dict get $::boundaries $history]}]
+    }
+    try {
+        set context [dict create key stub constraint_slews {10e-12}]
+        task::spawn measure::constraint_point $context hold rise 0 0
+        task::wait_all
+        set figure [expr {$measure::figures(stub,hold,rise,0,0) * 1e12}]
+        return [expr {$figure - [greatest_boundary] < 0.2 ? [format %.0f $figure] : $figure}]
+    } finally {
+        rename measure::constraint_passes {}
+        rename passes_as_built measure::constraint_passes
+    }
+}
+
+test rules-history-5 {the worse history gives the figure, in both orders} -body {
+    list [worse_history 30e-12 10e-12] [worse_history 10e-12 30e-12] [worse_history 20e-12 20e-12]
+} -result {30 30 20}
+
+# ============================================================================
+# Time step
+# ============================================================================
+
+proc tran_line {tstop} {
+    set context [dict create models m.lib section mos_tt netlist cell.spice temp 25 vdd 1.2 \
+        row [dict create kind buffer input A output Y power VDD ground VSS tie {} open {}] \
+        ports {A Y VDD VSS} cell rcbuf]
+    set text [measure::transient $context title {A {0 {{1e-10 1e-11}}}} 1e-15 $tstop {}]
+    return [lsearch -all -inline -regexp [split $text \n] {^\.(tran|options)}]
+}
+
+# The stop time is rounded up to a whole picosecond and moved on by 0.37 of
+# the 2 ps step, and breakpoints within 1e-16 s of a time point are dropped.
+test rules-step-1 {every step is bounded at 2 ps and the run stops off the picosecond grid} -body {
+    list [tran_line 1e-9] [tran_line 1.0000001e-9]
+} -result {{{.options minbreak=1e-16} {.tran 2e-12 1.00074e-09 0 2e-12}} {{.options minbreak=1e-16} {.tran 2e-12 1.00174e-09 0 2e-12}}}
 
 # ============================================================================
 # ngspice output

@@ -63,15 +63,15 @@ proc tolerance {figure} {
 # Data history
 # ============================================================================
 
-# The hold deck of the characteriser is taken as it is, and D's earlier
-# change is moved to the middle of the clock-high phase before the tested
-# edge.
+# A history named middle takes the characteriser's hold deck with D's
+# earlier change in the clock-low phase, and moves that change to the middle
+# of the clock-high phase before the tested edge.
 rename measure::constraint_run measure::constraint_run_as_built
-proc measure::constraint_run {context kind value data_slew clock_slew offset relaxed} {
-    set result [constraint_run_as_built $context $kind $value $data_slew $clock_slew $offset $relaxed]
-    if {$kind ne "hold"} {
-        return $result
+proc measure::constraint_run {context kind history value data_slew clock_slew offset relaxed} {
+    if {$history ne "middle"} {
+        return [constraint_run_as_built $context $kind $history $value $data_slew $clock_slew $offset $relaxed]
     }
+    set result [constraint_run_as_built $context $kind low $value $data_slew $clock_slew $offset $relaxed]
     lassign $result text required t2 tstop
     set timing [constraint_timing $data_slew $clock_slew]
     set middle [expr {[dict get $timing t1] + [dict get $timing high] / 2.0}]
@@ -90,7 +90,7 @@ proc hold_with_early_change {context value direction} {
     set ::history_figure {}
     proc search_task {context value table} {
         set ::history_figure [measure::search "hold with an early change" $table 0 -1.0 \
-            [list measure::constraint_passes $context hold $value 0 0]]
+            [list measure::constraint_passes $context hold middle $value 0 0]]
     }
     run_tasks [list measure::relaxed_point $context 0 $value] [list search_task $context $value $table]
     if {$::history_figure - $table > [tolerance $::history_figure]} {
@@ -121,25 +121,26 @@ proc delay_figures {corner i j folder} {
     return $result
 }
 
-# Every step bound of a deck is divided by four: the spacing of the time
-# points that it forces near measured edges, and the steps of its .tran line.
+# Every step bound of a deck, both numbers of its .tran line, is divided by
+# four.
 rename spice::run spice::run_as_built
 proc spice::run {folder name text required} {
-    if {$::finer && [regexp -line {^\.tran\s+(\S+)\s+(\S+)$} $text line step stop]} {
-        set text [string map [list $line ".tran [num [expr {$step / 4.0}]] $stop"] $text]
+    if {$::finer} {
+        if {![regexp -line {^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)$} $text line step stop bound]} {
+            error "$name: no .tran line with a step bound"
+        }
+        set quarter [num [expr {$step / 4.0}]]
+        set text [string map [list $line ".tran $quarter $stop 0 [num [expr {$bound / 4.0}]]"] $text]
     }
     return [run_as_built $folder $name $text $required]
 }
 set finer 0
 
 proc finer {script} {
-    set saved $measure::tick
-    set measure::tick [expr {$saved / 4.0}]
     set ::finer 1
     try {
         return [uplevel 1 $script]
     } finally {
-        set measure::tick $saved
         set ::finer 0
     }
 }

@@ -21,11 +21,11 @@ module tspcdff_1 (CLK, D, Q);
     buf (Q, stored);
 
     specify
-        (posedge CLK => (Q : D)) = (0.100847, 0.138977);
-        $setuphold (posedge CLK, posedge D, -0.0164062, 0.0703125);
-        $setuphold (posedge CLK, negedge D, 0.025, -0.0046875);
-        $width (posedge CLK, 0.04375);
-        $width (negedge CLK, 0.096875);
+        (posedge CLK => (Q : D)) = (0.100737, 0.137967);
+        $setuphold (posedge CLK, posedge D, -0.0154297, 0.0697266);
+        $setuphold (posedge CLK, negedge D, 0.0242188, 0.000976562);
+        $width (posedge CLK, 0.0431641);
+        $width (negedge CLK, 0.0980469);
     endspecify
 endmodule
 `endcelldefine
