@@ -236,6 +236,10 @@ proc spice::collect {channel coroutine} {
     }
     incr running -1
     after 0 spice::start_queued
+
+    # Once a task has failed, queued runs never start, so the tasks behind
+    # them never end. The last run to finish must end the wait.
+    after 0 task::check
     $coroutine [list $status $text]
 }
 

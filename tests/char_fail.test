@@ -10,7 +10,8 @@ set grid {-slews 0.01 -loads 0.01 -constraint_slews 0.01}
 
 # Runs the characteriser with a stale Liberty file in place and returns its
 # exit status, whether a Liberty file is left, and whether the output holds
-# the expected message.
+# the expected message. A run that hangs is stopped after 10 minutes and
+# fails, because timeout's message is not the expected one.
 proc failing_run {name message args} {
     global grid
     set folder build/tests/char_fail/$name
@@ -26,7 +27,7 @@ proc failing_run {name message args} {
     close $channel
     set options [ideal_options char_fail/$name {*}$grid {*}$args]
     set options [dict replace $options -out $folder/lib -work $folder/work -library $name]
-    set status [catch {exec {*}[environment] tclsh char/characterise.tcl {*}$options 2>@1} output]
+    set status [catch {exec {*}[environment] timeout 600 tclsh char/characterise.tcl {*}$options 2>@1} output]
     set found [expr {[string first $message $output] >= 0}]
     if {!$found} {
         puts "output of $name:\n[string range $output end-800 end]"
@@ -96,6 +97,12 @@ test fail-ngspice-2 {an error line voids a run that ngspice calls a success} -bo
 test fail-ngspice-3 {ngspice exits with an error} -body {
     with_stub tests/cases/char/stub_exit {
         failing_run exit "ngspice failed (exit 1)" -cells rcbuf
+    }
+} -result {1 0 1}
+
+test fail-ngspice-4 {a run fails while other searches go on} -body {
+    with_stub tests/cases/char/stub_late_failure {
+        failing_run late "_12.sp: ngspice failed (exit 1)" -cells idealff
     }
 } -result {1 0 1}
 
