@@ -216,10 +216,10 @@ proc worse_history {high low} {
         return [expr {$offset >= [dict get $::boundaries $history]}]
     }
     try {
-        set context [dict create key stub constraint_slews {10e-12}]
+        set context [dict create key picked constraint_slews {10e-12}]
         task::spawn measure::constraint_point $context hold rise 0 0
         task::wait_all
-        set figure [expr {$measure::figures(stub,hold,rise,0,0) * 1e12}]
+        set figure [expr {$measure::figures(picked,hold,rise,0,0) * 1e12}]
         return [expr {$figure - [greatest_boundary] < 0.2 ? [format %.0f $figure] : $figure}]
     } finally {
         rename measure::constraint_passes {}

@@ -93,9 +93,15 @@ proc hold_with_early_change {context value direction} {
             [list measure::constraint_passes $context hold middle $value 0 0]]
     }
     run_tasks [list measure::relaxed_point $context 0 $value] [list search_task $context $value $table]
-    if {$::history_figure - $table > [tolerance $::history_figure]} {
-        return "hold of D $direction with D's earlier change in the clock-high phase:\
-            [measure::ps $::history_figure] ps against [measure::ps $table] ps in the table"
+    return [table_covers $::history_figure $table "hold of D $direction with D's earlier change in the clock-high phase"]
+}
+
+proc table_covers {figure table label} {
+    if {![string is double -strict $figure] || ![string is double -strict $table]} {
+        error "$label: no number in \"$figure\" or \"$table\""
+    }
+    if {$figure - $table > [tolerance $figure]} {
+        return "$label: [measure::ps $figure] ps against [measure::ps $table] ps in the table"
     }
     return ok
 }
@@ -148,6 +154,13 @@ proc finer {script} {
 proc step_comparison {corner i j} {
     set coarse [delay_figures $corner $i $j coarse]
     set fine [finer {delay_figures $corner $i $j fine}]
+    return [moved_figures $coarse $fine]
+}
+
+proc moved_figures {coarse fine} {
+    if {[lsort [dict keys $coarse]] ne [lsort [dict keys $fine]] || [dict size $fine] == 0} {
+        error "the two runs give different figures: [dict keys $coarse] and [dict keys $fine]"
+    }
     set result {}
     dict for {key value} $fine {
         set allowed [expr {0.01 * abs($value)}]
@@ -161,6 +174,33 @@ proc step_comparison {corner i j} {
     }
     return [expr {$result eq "" ? "ok" : $result}]
 }
+
+# ============================================================================
+# Comparisons
+# ============================================================================
+
+test char-compare-1 {a table 2 ps or 5% below the figure is accepted, and just past that refused} -body {
+    list [table_covers 0.0 -1.9e-12 x] [table_covers 0.0 -2.1e-12 x] \
+        [table_covers 100e-12 95.1e-12 x] [table_covers 100e-12 94.9e-12 x] \
+        [table_covers -100e-12 -104.9e-12 x] [table_covers 1e-12 5e-12 x]
+} -result {ok {x: 0 ps against -2.1 ps in the table} ok {x: 100 ps against 94.9 ps in the table} ok ok}
+
+test char-compare-2 {a missing figure or table is an error} -body {
+    list [catch {table_covers {} 1e-12 x} message] $message
+} -result {1 {x: no number in "" or "1e-12"}}
+
+test char-compare-3 {1% or 0.5 ps for times and 1% for energies, in both orders} -body {
+    set fine [dict create delay,rise 100e-12 slew,rise 20e-12 energy,rise 1e-14]
+    set within [dict create delay,rise 100.9e-12 slew,rise 19.55e-12 energy,rise 1.009e-14]
+    set past [dict create delay,rise 101.1e-12 slew,rise 19.45e-12 energy,rise 1.011e-14]
+    list [moved_figures $within $fine] [llength [moved_figures $past $fine]] \
+        [llength [moved_figures $fine $past]]
+} -result {ok 3 3}
+
+test char-compare-4 {runs that give different figures are an error} -body {
+    list [catch {moved_figures [dict create delay,rise 1e-12] [dict create slew,rise 1e-12]}] \
+        [catch {moved_figures {} {}}]
+} -result {1 1}
 
 test char-step-1 {CLK to Q at 500 ps clock slew and 10 fF, fast corner: a step four times finer} -body {
     step_comparison fast_1p32V_m40C 4 2
