@@ -78,39 +78,42 @@ The characteriser runs ngspice on the netlist that `signoff extract` writes, wit
 | slew thresholds | 20% and 80% |
 | input driver | straight ramp, full swing in slew / 0.6 |
 | delay, slew and energy tables | 5 input slews (10 ps to 500 ps) by 5 loads (1 fF to 100 fF) |
-| setup, hold | 3 data slews by 3 clock slews, bisection of 10 steps |
-| pulse widths | 3 clock slews, bisection of 10 steps |
+| setup, hold | 3 data slews by 3 clock slews, bisection to 0.2 ps |
+| pulse widths | 3 clock slews, bisection to 0.2 ps |
+| time step | at most 2 ps in every transient |
 
-A setup, hold or pulse-width boundary is the last time at which Q is correct and CLK to Q is no more than 10% above its value with relaxed data. The first point of a table is searched over 400 ps on each side and every later point over 100 ps around its neighbour's result. Where a boundary lies outside that window, the point is searched again over 400 ps. Pin capacitance is the charge drawn through the pin over a ramp divided by the swing, the largest over states and slews. Internal energy is the supply charge over a transition, less leakage and less the load's CV^2.
+A setup, hold or pulse-width boundary is the last time at which Q is correct and CLK to Q is no more than 10% above its value with relaxed data. Each setup and hold point is searched with two data histories, and the worse boundary is written. In one, D's change before the tested one comes in the clock-low phase. In the other, it comes in the clock-high phase after the previous rising edge and ends as CLK starts to fall, and for setup D first takes the tested value 0.4 ns after that edge. The first point of a table is searched over 400 ps on each side and every later point over 100 ps around its neighbour's result. Where a boundary lies outside that window, the point is searched again over 400 ps. Pin capacitance is the charge drawn through the pin over a ramp divided by the swing, the largest over states and slews. Internal energy is the supply charge over a transition, less leakage and less the load's CV^2.
+
+Every transient bounds its time step in its `.tran` line and forces no time points, because ngspice integrates the first step after each breakpoint by backward Euler. With every step bounded at 0.5 ps instead of 2 ps, no figure of the three Liberty files of commit 811f7ee moved by more than 1% or 0.5 ps. The largest moves were 0.6% in an internal energy and 0.2 ps, one bisection step, in a constraint.
 
 Leakage is the static power of each input and stored state, found by an operating point with the inputs held. In tspcdff_1 a floating node settles near mid-rail in such a state, so the figure is the current that the cell draws once its clock has stopped for long enough, up to about 13 uA at the typical corner. A running clock keeps every node near a rail, so the clocked static current is lower. It is not given in the Liberty files.
 
-The figures of tspcdff_1 are given below, read from the committed Liberty files that `make lib` wrote for commit 63d3ea4. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
+The figures of tspcdff_1 are given below, read from the committed Liberty files that `make lib` wrote for commit 811f7ee. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| CLK to Q, rise (ps) | 100.8 | 159.8 | 67.8 |
-| CLK to Q, fall (ps) | 139.0 | 220.3 | 91.2 |
-| setup, D rising / falling (ps) | -16.4 / 25.0 | -20.3 / 43.8 | -25.8 / 14.1 |
-| hold, D rising / falling (ps) | 70.3 / -4.7 | 113.3 / -8.6 | 46.1 / 0.0 |
-| least CLK high / low pulse (ps) | 43.8 / 96.9 | 69.5 / 160.9 | 29.7 / 60.9 |
-| CLK / D capacitance (fF) | 3.42 / 2.33 | 3.31 / 2.21 | 3.54 / 2.44 |
+| CLK to Q, rise (ps) | 100.7 | 159.9 | 67.8 |
+| CLK to Q, fall (ps) | 138.0 | 219.8 | 91.1 |
+| setup, D rising / falling (ps) | -15.4 / 24.2 | -18.0 / 39.5 | -25.2 / 12.7 |
+| hold, D rising / falling (ps) | 69.7 / 1.0 | 112.9 / -1.0 | 45.7 / 3.7 |
+| least CLK high / low pulse (ps) | 43.2 / 98.0 | 69.1 / 157.2 | 29.3 / 60.7 |
+| CLK / D capacitance (fF) | 3.41 / 2.28 | 3.30 / 2.21 | 3.53 / 2.37 |
 | mean leakage, stopped clock (uW) | 3.49 | 0.77 | 10.6 |
 
 The kit's sg13g2_dfrbp_1 has a CLK to Q of 190 ps (rise) and 172 ps (fall) at 18.6 ps and 1 fF in its typical Liberty file, and occupies 52.62 um2 against 30.84 um2.
 
 ## 6 Build times
 
-The stage minutes of the `.ci/run` of commit 63d3ea4 on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
+The stage minutes of the `.ci/run` of commit e7d711d on a clean clone, limited to two cores (`taskset -c 0,1`), are given below. The library then held tspcdff_1 and tspckdff_1, and only tspcdff_1 was characterised.
 
 | Stage | Minutes |
 |---|---|
 | package check | 0.00 |
-| cells (CDL, layout, LEF) | 0.01 |
-| extract | 0.02 |
-| lib (three corners, 458 to 528 ngspice runs each) | 3.93 |
-| signoff run, three faults included | 7.90 |
+| cells (CDL, layout, LEF) | 0.02 |
+| extract | 0.03 |
+| lib (three corners, 586 to 680 ngspice runs each) | 15.84 |
+| signoff run, three faults included | 10.31 |
 | pin rule | 0.00 |
-| KLayout LVS | 0.08 |
-| own tests | 1.79 |
-| total | 13.73 |
+| KLayout LVS | 0.11 |
+| own tests | 3.48 |
+| total | 29.80 |
