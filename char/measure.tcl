@@ -21,8 +21,8 @@ namespace eval measure {
     variable slew_low       0.2
     variable slew_high      0.8
 
-    # Largest time step of every deck. A step four times finer moves no
-    # figure by more than 1% or 0.5 ps.
+    # Largest time step of every deck, chosen so that a step four times
+    # finer moves no figure of tspcdff_1 by more than 1% or 0.5 ps
     variable max_step       2e-12
 
     # Guard after a clock edge before D may change in the high phase

@@ -130,7 +130,7 @@ test rules-driver-5 {a ramp that starts at time 0 is refused} -body {
 # Bisection
 # ============================================================================
 
-# Passes from 123 ps up; ten steps over 800 ps resolve 0.78 ps.
+# Passes from 123 ps up; twelve steps over 800 ps resolve 0.2 ps.
 test rules-bisect-1 {the result is the last passing value, within 0.2 ps above the boundary} -body {
     lassign [measure::bisect -400e-12 400e-12 {apply {x {expr {$x >= 123e-12}}}}] value passed failed
     list [expr {$value >= 123e-12 && $value < 123.2e-12}] $passed $failed
@@ -205,10 +205,6 @@ test rules-history-4 {an unknown history is an error} -body {
 # Each history passes at and above its own boundary. The worse (later)
 # boundary must be written whichever history holds it, to the 0.2 ps of the
 # bisection.
-proc greatest_boundary {} {
-    return [expr {1e12 * max([dict get $::boundaries high], [dict get $::boundaries low])}]
-}
-
 proc worse_history {high low} {
     set ::boundaries [dict create high $high low $low]
     rename measure::constraint_passes passes_as_built
@@ -219,8 +215,9 @@ proc worse_history {high low} {
         set context [dict create key picked constraint_slews {10e-12}]
         task::spawn measure::constraint_point $context hold rise 0 0
         task::wait_all
-        set figure [expr {$measure::figures(picked,hold,rise,0,0) * 1e12}]
-        return [expr {$figure - [greatest_boundary] < 0.2 ? [format %.0f $figure] : $figure}]
+        set figure $measure::figures(picked,hold,rise,0,0)
+        set worse [expr {max($high, $low)}]
+        return [expr {$figure >= $worse && $figure < $worse + 0.2e-12}]
     } finally {
         rename measure::constraint_passes {}
         rename passes_as_built measure::constraint_passes
@@ -229,7 +226,7 @@ proc worse_history {high low} {
 
 test rules-history-5 {the worse history gives the figure, in both orders} -body {
     list [worse_history 30e-12 10e-12] [worse_history 10e-12 30e-12] [worse_history 20e-12 20e-12]
-} -result {30 30 20}
+} -result {1 1 1}
 
 # ============================================================================
 # Time step
