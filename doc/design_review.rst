@@ -182,9 +182,9 @@ The cases below were found while writing the characteriser and the Liberty files
      - Fix or reason for none
      - Covered by
    * - 22
-     - Leakage of tspcdff_1 by operating point with the inputs held. A floating node (C while CLK is low, B while CLK and D are high) settles near mid-rail, so the output stages conduct. The states range from 250 pW to 13 uA at the typical corner, and the mean of 3.49 uW is about 6000 times that of sg13g2_dfrbp_1.
+     - Leakage of tspcdff_1 by operating point with the inputs held. A floating node (C while CLK is low, B while CLK and D are high) settles near mid-rail, so the output stages conduct. The states range from 250 pW to 13 uW at the typical corner, and the mean of 3.49 uW is about 6000 times that of sg13g2_dfrbp_1.
      - medium
-     - None in the circuit, because the figure is the current that the cell really draws once its clock has stopped. The Liberty files give it as the stopped-clock static power, and the README states it. The datasheet must state it too.
+     - None in the circuit, because the figure is the power that the cell really draws once its clock has stopped. The Liberty files give it as the stopped-clock static power, and the README states it. The datasheet must state it too.
      - signoff's arcs check, three leakage states at each corner. The datasheet is pending (step 7).
    * - 23
      - The characteriser on the kit's sg13g2_dfrbp_1 gives a setup of 169 ps (D rising) and 149 ps (D falling) at 18.6 ps slews, where the kit's typical Liberty has 112 ps and 115 ps. Its CLK to Q agrees within 16%.
@@ -282,9 +282,9 @@ The circuit of tspckdff_1, whose stack orders depart from the architecture's dev
      - The hold bench integrates with the gear method.
      - Spec rows keeper_hold_high and keeper_hold_low.
    * - 36
-     - At ff, 125 C, outside the specification's corners, a 500 ps clock slew gives a glitch of 7.3% of VDD on the capture of 0 after 0, against at most 1.2% elsewhere.
+     - At ff, 125 C a 500 ps clock slew gives a glitch of 7.3% of VDD on the capture of 0 after 0, against at most 1.2% elsewhere.
      - low
-     - None. The corner is not in the specification and the figure is within the 10% limit.
+     - None. The figure is within the 10% limit.
      - No row. It was run once in this review.
 
 8 Findings of the tspckdff_1 layout
@@ -358,7 +358,7 @@ The second layout of tspckdff_1 (25 sites, 12.00 um) carries CLK on one poly lin
      - Run once: with the older GDS in build/, the stopping script made ``make build/gds/tspckdff_1.gds`` end with status 2 and leave no GDS. No test repeats it; a clean clone in ``.ci/run`` has no old GDS.
 
 10 Independent review of the second layout of tspckdff_1
-=======================================================
+========================================================
 
 The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the second layout were examined by an independent review, on the commits before and after the rerouting of finding 40. The cell was rebuilt and extracted, and ``signoff sim`` ran the capture, divider and glitch_k benches at the three corners and keeper_hold at the fast corner. Copies of the decks that signoff wrote were then edited for two more corners, ss at -40 C (1.08 V) and ff at 125 C (1.32 V), and for the changed netlists of the cases below, each derived from the extracted one. No full ``signoff run``, no tests, no mismatch samples on the changed netlists, no keeper_ratio run and no DRC or LVS of a changed layout were part of it.
 
@@ -379,12 +379,12 @@ The changed circuit (MP3 at 1.12 um, the keeper orders of finding 41) and the se
    * - 46
      - MP3 at 1.12 um raises the glitch on Q when the clock edges are slow, and no row sees it. In the glitch_k deck with a 4 ns period and only the clock slew changed, the glitch at ff, 125 C is 5.27, 13.4 and 50.3% of VDD at 150, 250 and 400 ps slews (3.58, 6.52 and 16.8% with MP3 at 0.84 um), and it crosses 10% near 215 ps (near 330 ps in the first layout). At ff, -40 C it is 1.01, 1.33 and 2.79%. On a slow rising edge MN4 and MN5 start to pull C down while the wider MP3 holds B high for longer.
      - medium
-     - None in the circuit. MP3 at 0.84 um fails the capture at ss with 150 ps slews (C at 0.42 V where 0.11 V is the most allowed). The glitch rows use 20 ps edges, and ff at 125 C is not a corner of the specification. The datasheet must state the largest clock slew.
+     - None in the circuit. MP3 at 0.84 um fails the capture at ss with 150 ps slews (C at 0.42 V where 0.11 V is the most allowed). The glitch rows use 20 ps edges. The datasheet must state the largest clock slew.
      - project:view:tspckdff_1/datasheet in signoff/pending.
    * - 47
      - At 2 GHz with 150 ps clock slews at ss, -40 C, the divider divides by 3 (Q reads 1 1 0 1 1 0) and the capture deck fails, because in the triangle clock's short low time A charges only to 0.80 V through MP1 and MP2 in series. The first layout, the old keeper orders, MP3 at 0.84 um and the clock line's ladder do the same.
      - low
-     - None. The corner is not in the specification, and every corner of it passes, as do 20 ps slews everywhere. The datasheet must state the largest clock slew at 2 GHz.
+     - None. The three characterised corners pass, as do 20 ps slews everywhere. The datasheet must state the largest clock slew at 2 GHz.
      - project:view:tspckdff_1/datasheet in signoff/pending.
    * - 48
      - The clock line as a ladder of the kit's extraction values (7 ohm per square of gate poly, 15 ohm a contact), 391 ohm along the line with 30 to 70 ohm of pin contact and gate stubs, tapped at the generator's gate positions. With 20 ps edges the gates lag the pin by 0.9 ps (MP3 and MN3A) to 1.9 ps (MN4B and MG3P1), and by up to 2.7 ps with 150 ps edges at ff, -40 C. The Elmore delay from the measured 10.7 fF of CLK pin capacitance is about 2.2 ps.
@@ -446,3 +446,21 @@ The finding below came from runs of the characteriser's own decks for tspcdff_1 
      - high
      - Both data histories searched and the worse written, with every step bounded at 2 ps.
      - tests/char_step.test, passed.
+
+13 Findings on the README
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 54
+     - No operating range was stated. Rows 36, 46 and 47 took ff at 125 C and ss at -40 C as outside it, where tspckdff_1 fails with slow clock edges.
+     - medium
+     - README section 1 states the range.
+     - Pending row tspckdff_1/datasheet.

@@ -6,6 +6,8 @@ True single-phase clocked (TSPC) flip-flops, TSPC dividers and CML/CMOS converte
 
 The cells built so far are listed below. The rest of the library (the converters, the dividers and the bias cell) is listed as not built in `signoff/pending`.
 
+The cells are specified from 1.08 V to 1.32 V and from -40 C to 125 C with typical, slow and fast transistors, and characterised at the three corners of section 5.
+
 | Cell | Function | Pins | Width (um) | Area (um2) |
 |---|---|---|---|---|
 | tspcdff_1 | conventional TSPC D flip-flop with a clock buffer, rising edge | CLK D Q | 8.16 | 30.84 |
@@ -13,7 +15,7 @@ The cells built so far are listed below. The rest of the library (the converters
 
 tspcdff_1 buffers its clock with two inverters (inner nets CLKN and CLKI), and every clocked device of its three stages switches on CLKI. The stages therefore see a sharp edge at any slew at the CLK pin up to the 0.5 ns max_transition of its Liberty, and two tspcdff_1 in a shift register on one clock net capture correctly with 400 ps and 500 ps clock slews at every corner at -40 C and 125 C (project row shift_slow_clock). The buffer's delay from CLK to CLKI grows with the slew at CLK, from 34 ps at 20 ps to 97 ps at 500 ps at the fast corner, so a flip-flop whose clock edge is slower than its neighbour's takes its clock later. Such a pair relies on the hold constraint of the Liberty files, which grows with the clock slew. At ss, 1.08 V, -40 C, which no Liberty file covers, a pair with 20 ps and 500 ps clock slews needs about 40 ps more hold than the slow Liberty gives. These two figures are from transients of the extracted cell of commit 63d3ea4 outside the signoff run. The extracted coupling from CLK, CLKN and CLKI together is 0.192 fF to A, 0.183 fF to B and 0.056 fF to C against 0.2 fF. The coupling figures, the shift row and the longest_low figures below are from the signoff run in the `.ci/run` of commit 63d3ea4.
 
-tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
+tspcdff_1 is dynamic. Its nodes float while the clock is low or high, so it must not be used with a stopped clock. It is specified for clock-low intervals of at most 100 ns, the interval at which the project row glitch_slow_clock holds its glitch, and its clock-high intervals must also stay within 100 ns until the longest that it survives is measured, and its Liberty marks it `dont_use` because synthesis cannot see that limit.
 
 The longest clock-low interval after which tspcdff_1's first capture of 0 after 0 keeps Q within 10% of VDD is found by the longest_low bench, a bisection of the interval between 1 ns and 1 ms. It was 23.8 us at the typical corner, 15.1 us at the slow corner and 7.9 us at the fast corner, so the specified 100 ns keeps a wide margin.
 
@@ -86,7 +88,7 @@ A setup, hold or pulse-width boundary is the last time at which Q is correct and
 
 Every transient bounds its time step in its `.tran` line and forces no time points, because ngspice integrates the first step after each breakpoint by backward Euler. With every step bounded at 0.5 ps instead of 2 ps, no figure of the three Liberty files of commit 811f7ee moved by more than 1% or 0.5 ps. The largest moves were 0.6% in an internal energy and 0.2 ps, one bisection step, in a constraint.
 
-Leakage is the static power of each input and stored state, found by an operating point with the inputs held. In tspcdff_1 a floating node settles near mid-rail in such a state, so the figure is the current that the cell draws once its clock has stopped for long enough, up to about 13 uA at the typical corner. A running clock keeps every node near a rail, so the clocked static current is lower. It is not given in the Liberty files.
+Leakage is the static power of each input and stored state, found by an operating point with the inputs held. In tspcdff_1 a floating node settles near mid-rail in such a state, so the figure is the power that the cell draws once its clock has stopped for long enough, up to about 13 uW at the typical corner. A running clock keeps every node near a rail, so the clocked static power is lower. It is not given in the Liberty files.
 
 The figures of tspcdff_1 are given below, read from the committed Liberty files that `make lib` wrote for commit 811f7ee. Delays are at 10 ps input slew and 1 fF load, and constraints at 10 ps data and clock slews.
 
